@@ -1,0 +1,58 @@
+# ------------------------------------------------------------------------------
+# Makefile    arete-sampler builds, benches and tests
+# ------------------------------------------------------------------------------
+
+PYTHON   ?= python3
+CONFIG   := signoff/frontend.toml
+KIT_LIB  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+CORNERS  := tt,ss_cold,ff_hot
+
+.PHONY: all typ corners test netlist check-netlist signoff sweep-bottom-plate clean
+
+all: test
+
+# ------------------------------------------------------------------------------
+# Logic netlist
+# ------------------------------------------------------------------------------
+
+build/control.json: rtl/control.sv
+	mkdir -p build
+	TMPDIR=/tmp yosys -q -p "read_liberty -lib $(KIT_LIB); read_verilog -sv $<; \
+	    hierarchy -top control; flatten -noscopeinfo; opt_clean; write_json $@"
+
+spice/control.spice: build/control.json arete/cellnet.py
+	$(PYTHON) -m arete.cellnet $< --top control --kit $(KIT_CELLS) --source rtl/control.sv > $@
+
+netlist: spice/control.spice
+
+check-netlist: build/control.json
+	$(PYTHON) -m arete.cellnet $< --top control --kit $(KIT_CELLS) --source rtl/control.sv > build/control.spice
+	diff -u spice/control.spice build/control.spice
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+
+typ:
+	signoff sim $(CONFIG) typ --corner tt
+
+corners:
+	signoff sim $(CONFIG) corners sampling residue stability startup --corner $(CORNERS)
+	signoff sim $(CONFIG) threshold --corner $(CORNERS) --samples 20
+
+signoff:
+	signoff run $(CONFIG)
+
+# ------------------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------------------
+
+test: check-netlist
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build spec
+
+benches/residue_input.inc: arete/residue.py
+	$(PYTHON) -m arete.residue --write-input > $@

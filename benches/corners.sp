@@ -1,0 +1,34 @@
+corners: whole front end, 8 recorded conversions at 43.75 MHz
+* ------------------------------------------------------------------------------
+* corners.sp    Whole front end, short coherent record
+* ------------------------------------------------------------------------------
+* 35 input cycles in 8 conversions. Conversions 0 and 1 are warm-up; the
+* output common mode of conversion 2 shows the reset state (R1).
+
+.param fin   = 43.75meg
+.param phase = 125.55
+.param swing = 0.4
+
+vinp inp_s 0 sin(0.9 {swing} {fin} 0 0 {phase})
+vinn inn_s 0 sin(0.9 {-swing} {fin} 0 0 {phase})
+
+.include frontend_rig.inc
+
+.option reltol=1e-3 method=gear klu
+.tran 0.5n 1170n
+
+.control
+set num_threads=1
+save d1_1 d1_0 d2_1 d2_0 resp resn vdda#branch vddd#branch
+run
+meas tran idda avg i(vdda) from=310n to=1110n
+meas tran iddd avg i(vddd) from=310n to=1110n
+let supply_ma = -(idda + iddd) * 1000
+echo "supply_ma = $&supply_ma"
+meas tran resp_first find v(resp) at=459.8n
+meas tran resn_first find v(resn) at=459.8n
+let cm_error_mv = abs((resp_first + resn_first) / 2 - 0.9) * 1000
+echo "cm_error_mv = $&cm_error_mv"
+wrdata record.txt v(d1_1) v(d1_0) v(d2_1) v(d2_0) v(resp) v(resn)
+.endc
+.end

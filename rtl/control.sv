@@ -1,0 +1,145 @@
+// -----------------------------------------------------------------------------
+// control.sv    Phase generator and stage decoders in kit cells
+// -----------------------------------------------------------------------------
+
+module control (
+    input  wire       CK,
+    input  wire       RESETB,
+    input  wire       D1H, D1HB, D1L, D1LB,
+    input  wire       D2H, D2HB, D2L, D2LB,
+    output wire       Q1, Q1B, Q1P, Q2, Q2B, Q2P,
+    output wire       Q3, Q3B, Q3P, Q4, Q4B,
+    output wire       LAT1, LAT2, RST, RSTB,
+    output wire       E1P, E1PB, E1Z, E1ZB, E1M, E1MB,
+    output wire       E2P, E2PB, E2Z, E2ZB, E2M, E2MB,
+    output wire [1:0] D1, D2
+);
+
+    wire rst_n, divide, divide_n;
+    wire ck_late, ck_late_n;
+    wire q1_raw, q1_tail, q1_int, q1_back, q2_raw, q2_tail, q2_int, q2_back;
+    wire q3p_raw, q3_int, q3p_int, q4_int, q2p_int, lat2_int;
+    wire [3:0] chain_ck;
+    wire [2:0] chain_q1, chain_q2;
+
+    // ---------------------------------------------------------------------
+    // Reset and divide by two
+    // ---------------------------------------------------------------------
+
+    sky130_fd_sc_hd__inv_2   u_rst      (.A(RESETB), .Y(RST));
+    sky130_fd_sc_hd__buf_2   u_rstb     (.A(RESETB), .X(RSTB));
+    sky130_fd_sc_hd__buf_1   u_rstn     (.A(RESETB), .X(rst_n));
+    sky130_fd_sc_hd__dfrbp_1 u_divide   (.CLK(CK), .D(divide_n), .RESET_B(rst_n),
+                                         .Q(divide), .Q_N(divide_n));
+
+    // ---------------------------------------------------------------------
+    // Non-overlapping Q1 and Q2
+    // ---------------------------------------------------------------------
+
+    // Each phase starts only after the other's fall has crossed three delay
+    // buffers, which sets t_no at 1 to 3 ns over corners.
+    sky130_fd_sc_hd__nor2_1  u_q1_raw   (.A(divide_n), .B(q2_back), .Y(q1_raw));
+    sky130_fd_sc_hd__nor3_1  u_q2_raw   (.A(divide), .B(q1_back), .C(RST), .Y(q2_raw));
+
+    // Q1P and Q2P fall one delay buffer ahead of Q1 and Q2
+    sky130_fd_sc_hd__clkdlybuf4s50_1 u_q1_tail (.A(q1_raw), .X(q1_tail));
+    sky130_fd_sc_hd__or2_1   u_q1_int   (.A(q1_raw), .B(q1_tail), .X(q1_int));
+    sky130_fd_sc_hd__clkdlybuf4s50_1 u_q2_tail (.A(q2_raw), .X(q2_tail));
+    sky130_fd_sc_hd__or2_1   u_q2_int   (.A(q2_raw), .B(q2_tail), .X(q2_int));
+
+    sky130_fd_sc_hd__clkdlybuf4s50_1 u_q1_back0 (.A(q1_int), .X(chain_q1[0]));
+    sky130_fd_sc_hd__clkdlybuf4s50_1 u_q1_back1 (.A(chain_q1[0]), .X(chain_q1[1]));
+    sky130_fd_sc_hd__clkdlybuf4s50_1 u_q1_back2 (.A(chain_q1[1]), .X(q1_back));
+    sky130_fd_sc_hd__clkdlybuf4s50_1 u_q2_back0 (.A(q2_int), .X(chain_q2[0]));
+    sky130_fd_sc_hd__clkdlybuf4s50_1 u_q2_back1 (.A(chain_q2[0]), .X(chain_q2[1]));
+    sky130_fd_sc_hd__clkdlybuf4s50_1 u_q2_back2 (.A(chain_q2[1]), .X(q2_back));
+
+    sky130_fd_sc_hd__or2_1   u_q2p_int  (.A(q2_raw), .B(RST), .X(q2p_int));
+
+    // ---------------------------------------------------------------------
+    // Stage-1 sampling: Q3, Q3P, Q4
+    // ---------------------------------------------------------------------
+
+    // CK delayed by five buffers: blocks the glitch where CK rises before the
+    // divider has ended the Q1 half, and times Q4.
+    sky130_fd_sc_hd__clkdlybuf4s50_1 u_ck_late0 (.A(CK), .X(chain_ck[0]));
+    sky130_fd_sc_hd__clkdlybuf4s50_1 u_ck_late1 (.A(chain_ck[0]), .X(chain_ck[1]));
+    sky130_fd_sc_hd__clkdlybuf4s50_1 u_ck_late2 (.A(chain_ck[1]), .X(chain_ck[2]));
+    sky130_fd_sc_hd__clkdlybuf4s50_1 u_ck_late3 (.A(chain_ck[2]), .X(chain_ck[3]));
+    sky130_fd_sc_hd__clkdlybuf4s50_1 u_ck_late4 (.A(chain_ck[3]), .X(ck_late));
+    sky130_fd_sc_hd__inv_1   u_ck_late_n (.A(ck_late), .Y(ck_late_n));
+
+    // Q3P falls with CK and Q3 with CK two buffers later (bottom-plate
+    // sampling), because the Q3P driver carries the larger load.
+    sky130_fd_sc_hd__and3_1  u_q3p_raw  (.A(q1_raw), .B(CK), .C(ck_late), .X(q3p_raw));
+    sky130_fd_sc_hd__and3_1  u_q3_int   (.A(q1_raw), .B(chain_ck[1]), .C(ck_late), .X(q3_int));
+    sky130_fd_sc_hd__or2_1   u_q3p_int  (.A(q3p_raw), .B(RST), .X(q3p_int));
+
+    // Q4 runs on the delayed CK low, so that it falls about 1.4 ns after LAT1
+    // rises. The Q1 feedback line gates it, because it rises only after the
+    // delayed CK low of the previous half has ended and falls after Q4 should.
+    sky130_fd_sc_hd__and2_1  u_q4_int   (.A(ck_late_n), .B(q1_back), .X(q4_int));
+
+    // ---------------------------------------------------------------------
+    // Latch strobes
+    // ---------------------------------------------------------------------
+
+    sky130_fd_sc_hd__nor2_2  u_lat1     (.A(divide), .B(RST), .Y(LAT1));
+    sky130_fd_sc_hd__inv_1   u_lat2_int (.A(q2p_int), .Y(lat2_int));
+    sky130_fd_sc_hd__buf_2   u_lat2     (.A(lat2_int), .X(LAT2));
+
+    // ---------------------------------------------------------------------
+    // Phase drivers
+    // ---------------------------------------------------------------------
+
+    sky130_fd_sc_hd__buf_4   u_q1       (.A(q1_int), .X(Q1));
+    sky130_fd_sc_hd__inv_4   u_q1b      (.A(q1_int), .Y(Q1B));
+    sky130_fd_sc_hd__buf_2   u_q1p      (.A(q1_raw), .X(Q1P));
+    sky130_fd_sc_hd__buf_4   u_q2       (.A(q2_int), .X(Q2));
+    sky130_fd_sc_hd__inv_4   u_q2b      (.A(q2_int), .Y(Q2B));
+    sky130_fd_sc_hd__buf_4   u_q2p      (.A(q2p_int), .X(Q2P));
+    sky130_fd_sc_hd__buf_2   u_q3       (.A(q3_int), .X(Q3));
+    sky130_fd_sc_hd__inv_2   u_q3b      (.A(q3_int), .Y(Q3B));
+    sky130_fd_sc_hd__buf_8   u_q3p      (.A(q3p_int), .X(Q3P));
+    sky130_fd_sc_hd__buf_4   u_q4       (.A(q4_int), .X(Q4));
+    sky130_fd_sc_hd__inv_4   u_q4b      (.A(q4_int), .Y(Q4B));
+
+    // ---------------------------------------------------------------------
+    // Stage decoders
+    // ---------------------------------------------------------------------
+
+    // Sub-ADC1 preamp inputs are crossed in the front end, so one decoder
+    // serves both stages: H is the +Vref/4 comparator, L the -Vref/4 one.
+    decoder u_decode1 (.AMP(Q2), .H(D1H), .HB(D1HB), .L(D1L), .LB(D1LB),
+                       .P(E1P), .PB(E1PB), .Z(E1Z), .ZB(E1ZB), .M(E1M), .MB(E1MB));
+    decoder u_decode2 (.AMP(Q1), .H(D2H), .HB(D2HB), .L(D2L), .LB(D2LB),
+                       .P(E2P), .PB(E2PB), .Z(E2Z), .ZB(E2ZB), .M(E2M), .MB(E2MB));
+
+    // ---------------------------------------------------------------------
+    // Raw codes (00 = -1, 01 = 0, 11 = +1)
+    // ---------------------------------------------------------------------
+
+    sky130_fd_sc_hd__buf_1   u_d1_1     (.A(D1H), .X(D1[1]));
+    sky130_fd_sc_hd__buf_1   u_d1_0     (.A(D1L), .X(D1[0]));
+    sky130_fd_sc_hd__buf_1   u_d2_1     (.A(D2H), .X(D2[1]));
+    sky130_fd_sc_hd__buf_1   u_d2_0     (.A(D2L), .X(D2[0]));
+
+endmodule
+
+// -----------------------------------------------------------------------------
+// One DAC switch on in each amplify phase
+// -----------------------------------------------------------------------------
+
+module decoder (
+    input  wire AMP, H, HB, L, LB,
+    output wire P, PB, Z, ZB, M, MB
+);
+
+    sky130_fd_sc_hd__nand2_1 u_pb (.A(AMP), .B(H), .Y(PB));
+    sky130_fd_sc_hd__nand2_1 u_mb (.A(AMP), .B(LB), .Y(MB));
+    sky130_fd_sc_hd__nand3_1 u_zb (.A(AMP), .B(L), .C(HB), .Y(ZB));
+    sky130_fd_sc_hd__inv_2   u_p  (.A(PB), .Y(P));
+    sky130_fd_sc_hd__inv_2   u_m  (.A(MB), .Y(M));
+    sky130_fd_sc_hd__inv_2   u_z  (.A(ZB), .Y(Z));
+
+endmodule
