@@ -8,7 +8,7 @@ KIT_LIB  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CORNERS  := tt,ss_cold,ff_hot
 
-.PHONY: all typ corners test netlist check-netlist signoff sweep-bottom-plate clean
+.PHONY: all deps typ corners test unit netlist check-netlist signoff clean
 
 all: test
 
@@ -34,22 +34,29 @@ check-netlist: build/control.json
 # Benches
 # ------------------------------------------------------------------------------
 
-typ:
+deps:
+	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || \
+	    $(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+typ: deps
 	signoff sim $(CONFIG) typ --corner tt
 
-corners:
+corners: deps
 	signoff sim $(CONFIG) corners sampling residue stability startup --corner $(CORNERS)
 	signoff sim $(CONFIG) threshold --corner $(CORNERS) --samples 20
 
-signoff:
+signoff: deps
 	signoff run $(CONFIG)
 
 # ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
 
-test: check-netlist
+unit: deps check-netlist
 	$(PYTHON) -m pytest -q tests
+
+test: unit
+	signoff run $(CONFIG); status=$$?; echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build spec

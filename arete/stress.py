@@ -2,7 +2,9 @@
 # stress.py    Worst |Vgs|, |Vgd| and |Vds| of every MOS in a run
 # ------------------------------------------------------------------------------
 """Read a run's netlist and its binary rawfile of node voltages, and print the
-largest terminal voltage that any MOS device sees."""
+largest terminal voltage that any MOS device sees. Devices inside kit cells are
+reported apart: the kit's cell netlists carry no junction areas, so their
+inner stack nodes overshoot on gate coupling alone."""
 
 import argparse
 import re
@@ -13,6 +15,7 @@ import numpy as np
 
 MOS = re.compile(r"sky130_fd_pr__(n|p)fet\w*$|sky130_fd_pr__special_nfet\w*$", re.IGNORECASE)
 GROUND = {"0", "gnd"}
+KIT_CELL = "sky130_fd_sc_"
 
 
 class NetlistError(ValueError):
@@ -58,8 +61,9 @@ def parse(text):
     return subcircuits, top
 
 
-def devices(subcircuits, body, prefix="", mapping=None, found=None):
-    """Flatten into (device path, [drain, gate, source]) with absolute node names."""
+def devices(subcircuits, body, prefix="", mapping=None, found=None, cell=""):
+    """Flatten into (device path, [drain, gate, source], kit cell or "") with
+    absolute node names."""
     mapping = mapping or {}
     found = [] if found is None else found
 
@@ -75,13 +79,14 @@ def devices(subcircuits, body, prefix="", mapping=None, found=None):
         nodes = nodes[:-1]
         name = words[0].lower()
         if MOS.match(model):
-            found.append((prefix + name, [node(nodes[0]), node(nodes[1]), node(nodes[2])]))
+            found.append((prefix + name, [node(nodes[0]), node(nodes[1]), node(nodes[2])], cell))
         elif model in subcircuits:
             ports, inner = subcircuits[model]
             if len(ports) != len(nodes):
                 raise NetlistError(f"{prefix}{name}: {len(nodes)} nodes for {len(ports)} ports of {model}")
             devices(subcircuits, inner, f"{prefix}{name}.",
-                    {port: node(net) for port, net in zip(ports, nodes)}, found)
+                    {port: node(net) for port, net in zip(ports, nodes)}, found,
+                    cell or (model if model.startswith(KIT_CELL) else ""))
     return found
 
 
@@ -127,7 +132,7 @@ def worst(found, vectors, start=0.0):
         return vectors[node][keep]
 
     result = (0.0, "", "")
-    for name, (drain, gate, source) in found:
+    for name, (drain, gate, source), _ in found:
         vd, vg, vs = voltage(drain), voltage(gate), voltage(source)
         for label, value in (("vgs", vg - vs), ("vgd", vg - vd), ("vds", vd - vs)):
             peak = float(np.max(np.abs(value)))
@@ -149,12 +154,20 @@ def main(argv=None):
         found = devices(subcircuits, top)
         if not found:
             raise NetlistError("no MOS device in the netlist")
-        peak, name, label = worst(found, read_raw(folder / args.raw), args.start)
+        vectors = read_raw(folder / args.raw)
+        own = [device for device in found if not device[2]]
+        cells = [device for device in found if device[2]]
+        if not own:
+            raise NetlistError("no MOS device outside the kit cells")
+        peak, name, label = worst(own, vectors, args.start)
+        cell_peak, cell_name, cell_label = worst(cells, vectors, args.start) if cells else (0.0, "", "")
     except (OSError, NetlistError) as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1
-    print(f"stress: {len(found)} devices; worst {label} of {name}", file=sys.stderr)
+    print(f"stress: {len(own)} devices; worst {label} of {name}", file=sys.stderr)
+    print(f"stress: {len(cells)} kit-cell devices; worst {cell_label} of {cell_name}", file=sys.stderr)
     print(f"device_voltage_v = {peak:.4f}")
+    print(f"cell_device_voltage_v = {cell_peak:.4f}")
     return 0
 
 

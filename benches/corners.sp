@@ -19,7 +19,6 @@ vinn inn_s 0 sin(0.9 {-swing} {fin} 0 0 {phase})
 
 .control
 set num_threads=1
-save d1_1 d1_0 d2_1 d2_0 resp resn vdda#branch vddd#branch
 run
 meas tran idda avg i(vdda) from=310n to=1110n
 meas tran iddd avg i(vddd) from=310n to=1110n
@@ -30,5 +29,7 @@ meas tran resn_first find v(resn) at=459.8n
 let cm_error_mv = abs((resp_first + resn_first) / 2 - 0.9) * 1000
 echo "cm_error_mv = $&cm_error_mv"
 wrdata record.txt v(d1_1) v(d1_0) v(d2_1) v(d2_0) v(resp) v(resn)
+set filetype=binary
+write nodes.raw
 .endc
 .end

@@ -25,6 +25,10 @@ vrst  rst_s  0 pwl(0 0 100n 0 {100n + tedge} {vdd})
 rck   ck_s   ck     50
 rrst  rst_s  resetb 50
 
+* The constant-gm bias has a second, dead operating point; the start-up bench
+* covers leaving it, so the record starts from the running state.
+.nodeset v(xdut.xbias.vbn)=0.75
+
 xdut inp inn vrefp vrefn vcm ck resetb d1_1 d1_0 d2_1 d2_0 resp resn q1 q1p vdda vddd 0 frontend
 xload resp resn q1 q1p vcm vdda 0 nextload
 

@@ -19,12 +19,13 @@ vinn inn_s 0 sin(0.9 {-swing} {fin} 0 0 {phase})
 
 .control
 set num_threads=1
-save d1_1 d1_0 d2_1 d2_0 resp resn vdda#branch vddd#branch
 run
 meas tran idda avg i(vdda) from=310n to=2710n
 meas tran iddd avg i(vddd) from=310n to=2710n
 let supply_ma = -(idda + iddd) * 1000
 echo "supply_ma = $&supply_ma"
 wrdata record.txt v(d1_1) v(d1_0) v(d2_1) v(d2_0) v(resp) v(resn)
+set filetype=binary
+write nodes.raw
 .endc
 .end

@@ -9,7 +9,7 @@ module control (
     input  wire       D2H, D2HB, D2L, D2LB,
     output wire       Q1, Q1B, Q1P, Q2, Q2B, Q2P,
     output wire       Q3, Q3B, Q3P, Q4, Q4B,
-    output wire       LAT1, LAT2, RST, RSTB,
+    output wire       LAT1, LAT2, RST, RSTB, QZ,
     output wire       E1P, E1PB, E1Z, E1ZB, E1M, E1MB,
     output wire       E2P, E2PB, E2Z, E2ZB, E2M, E2MB,
     output wire [1:0] D1, D2
@@ -19,6 +19,7 @@ module control (
     wire ck_late, ck_late_n;
     wire q1_raw, q1_tail, q1_int, q1_back, q2_raw, q2_tail, q2_int, q2_back;
     wire q3p_raw, q3_int, q3p_int, q4_int, q2p_int, lat2_int;
+    wire gap_after_q1, gap_after_q2, gap_int;
     wire [3:0] chain_ck;
     wire [2:0] chain_q1, chain_q2;
 
@@ -56,6 +57,13 @@ module control (
 
     sky130_fd_sc_hd__or2_1   u_q2p_int  (.A(q2_raw), .B(RST), .X(q2p_int));
 
+    // QZ clears the opamp inputs inside each non-overlap gap. It spans the
+    // second delay buffer after a phase falls, so it ends one buffer before
+    // the next phase can start.
+    sky130_fd_sc_hd__and2b_1 u_gap_q1   (.A_N(chain_q1[0]), .B(chain_q1[1]), .X(gap_after_q1));
+    sky130_fd_sc_hd__and2b_1 u_gap_q2   (.A_N(chain_q2[0]), .B(chain_q2[1]), .X(gap_after_q2));
+    sky130_fd_sc_hd__or3_1   u_gap_int  (.A(gap_after_q1), .B(gap_after_q2), .C(RST), .X(gap_int));
+
     // ---------------------------------------------------------------------
     // Stage-1 sampling: Q3, Q3P, Q4
     // ---------------------------------------------------------------------
@@ -85,8 +93,11 @@ module control (
     // ---------------------------------------------------------------------
 
     sky130_fd_sc_hd__nor2_2  u_lat1     (.A(divide), .B(RST), .Y(LAT1));
+    // LAT2 ends at the CK fall inside Q1, while Y2 is still held by its reset
+    // switch, because the latch reset kicks the preamp. D2 stays in the
+    // comparator's SR stage through Q1.
     sky130_fd_sc_hd__inv_1   u_lat2_int (.A(q2p_int), .Y(lat2_int));
-    sky130_fd_sc_hd__buf_2   u_lat2     (.A(lat2_int), .X(LAT2));
+    sky130_fd_sc_hd__and2_2  u_lat2     (.A(lat2_int), .B(CK), .X(LAT2));
 
     // ---------------------------------------------------------------------
     // Phase drivers
@@ -102,6 +113,7 @@ module control (
     sky130_fd_sc_hd__inv_2   u_q3b      (.A(q3_int), .Y(Q3B));
     sky130_fd_sc_hd__buf_8   u_q3p      (.A(q3p_int), .X(Q3P));
     sky130_fd_sc_hd__buf_4   u_q4       (.A(q4_int), .X(Q4));
+    sky130_fd_sc_hd__buf_2   u_qz       (.A(gap_int), .X(QZ));
     sky130_fd_sc_hd__inv_4   u_q4b      (.A(q4_int), .Y(Q4B));
 
     // ---------------------------------------------------------------------

@@ -27,8 +27,9 @@ xmqdn    QD   VDDA Q3B  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.6 as=0.12 ad=0.
 * Precharge in hold
 * ------------------------------------------------------------------------------
 
-* W=8: holds B within 0.07 V of VSS while the gate line charges from T
-xmbot    B    QD   VSS  VSS  sky130_fd_pr__nfet_01v8  w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
+* W=16: holds B within 0.05 V of VSS while the gate line charges from T. At W=8
+* B fell to -0.1 V after reset at ff_hot and put 2.01 V across xmoff (corners bench).
+xmbot    B    QD   VSS  VSS  sky130_fd_pr__nfet_01v8  w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58
 * W=2: refills 1 pF within the 75 ns hold
 * Bulk on T: in track gate and bulk both sit at T, the VDDA junction is reverse biased.
 xmtop    VDDA G    T    T    sky130_fd_pr__pfet_01v8  w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58

@@ -7,7 +7,7 @@
 * mid-rail switch that a separate sampling path would need.
 
 .subckt mdac OUTP OUTN OPIP OPIN VCM VCMI VREFP VREFN Y2HP Y2HN Y2LP Y2LN
-+ Q1 Q1B Q2 Q2B Q2P E2P E2PB E2Z E2ZB E2M E2MB VDDA VSS
++ Q1 Q1B Q1P Q2 Q2B Q2P QZ E2P E2PB E2Z E2ZB E2M E2MB VDDA VSS
 
 * ------------------------------------------------------------------------------
 * P side
@@ -43,7 +43,7 @@ xmchpp   ahp   Q1B   VCM   VDDA  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 
 xmrhp    bhp   Q1B   VREFP VDDA  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ threshold stored in Q1
 xmvhpn   bhp   Q2    VCM   VSS   sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ C1b plate to VCM in Q2
 xmvhpp   bhp   Q2B   VCM   VDDA  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmyhp    Y2HP  Q1    VCMI  VSS   sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ Y2 reset, opens at the end of Q1
+xmyhp    Y2HP  Q1P   VCMI  VSS   sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ Y2 reset, opens 0.5 ns before the Q1 switches
 cwhpy    Y2HP  VSS   10f                                                                             $ wire load estimate
 
 * Sub-ADC2 -Vref/4 network
@@ -59,7 +59,7 @@ xmclpp   alp   Q1B   VCM   VDDA  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 
 xmrlp    blp   Q1    VREFN VSS   sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ threshold stored in Q1
 xmvlpn   blp   Q2    VCM   VSS   sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ C1b plate to VCM in Q2
 xmvlpp   blp   Q2B   VCM   VDDA  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmylp    Y2LP  Q1    VCMI  VSS   sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ Y2 reset, opens at the end of Q1
+xmylp    Y2LP  Q1P   VCMI  VSS   sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ Y2 reset, opens 0.5 ns before the Q1 switches
 cwlpy    Y2LP  VSS   10f                                                                             $ wire load estimate
 
 * ------------------------------------------------------------------------------
@@ -96,7 +96,7 @@ xmchnp   ahn   Q1B   VCM   VDDA  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 
 xmrhn    bhn   Q1    VREFN VSS   sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ threshold stored in Q1
 xmvhnn   bhn   Q2    VCM   VSS   sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ C1b plate to VCM in Q2
 xmvhnp   bhn   Q2B   VCM   VDDA  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmyhn    Y2HN  Q1    VCMI  VSS   sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ Y2 reset, opens at the end of Q1
+xmyhn    Y2HN  Q1P   VCMI  VSS   sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ Y2 reset, opens 0.5 ns before the Q1 switches
 cwhny    Y2HN  VSS   10f                                                                             $ wire load estimate
 
 * Sub-ADC2 -Vref/4 network
@@ -112,8 +112,17 @@ xmclnp   aln   Q1B   VCM   VDDA  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 
 xmrln    bln   Q1B   VREFP VDDA  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ threshold stored in Q1
 xmvlnn   bln   Q2    VCM   VSS   sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ C1b plate to VCM in Q2
 xmvlnp   bln   Q2B   VCM   VDDA  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmyln    Y2LN  Q1    VCMI  VSS   sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ Y2 reset, opens at the end of Q1
+xmyln    Y2LN  Q1P   VCMI  VSS   sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ Y2 reset, opens 0.5 ns before the Q1 switches
 cwlny    Y2LN  VSS   10f                                                                             $ wire load estimate
+
+* ------------------------------------------------------------------------------
+* Opamp input clear in the non-overlap gaps
+* ------------------------------------------------------------------------------
+* The opamp inputs float in each gap and collect switch charge from the stage
+* that just let go; joined to the next summing node, that charge moved the
+* stage-2 gain by 1.5% (typ bench, tt). QZ holds them at VCMI for 0.4 ns.
+xmzp     OPIP  QZ    VCMI  VSS   sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ 45 ps into the input capacitance
+xmzn     OPIN  QZ    VCMI  VSS   sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ matched to xmzp
 
 .ends mdac
 

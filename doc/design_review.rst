@@ -1,0 +1,138 @@
+.. ------------------------------------------------------------------------------
+.. design_review.rst    Review of the plan and its coverage
+.. ------------------------------------------------------------------------------
+
+==================================
+arete-sampler: design review table
+==================================
+
+1 Findings on the plan
+======================
+
+The plan was reviewed before design by reading and arithmetic, with no
+simulation. The table below keeps each finding with its failing case, its
+severity, the fix built into the design and the test or run that covers it
+now. "Not covered yet" names what is still missing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 10 28 29
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - X1, X2 and the CMFB node touch only capacitors, gates and off
+       switches, so an operating point sets them by gmin and a transient
+       starts with up to 0.9 V of common-mode error
+     - blocks
+     - RESETB forces Q3P and Q2P high (X1, X2, Y1 at VCMI), the opamp holds
+       its inputs at VCMI, its outputs at VCM and the CMFB node at its
+       replica bias; benches hold reset 100 ns and drop two conversions
+     - stability bench holds floating nodes through 1 Gohm at their
+       transient values and prints no margin beyond 5 mV; corners bench
+       prints cm_error_mv, the output common mode of its first recorded
+       conversion
+   * - R2
+     - stuck phases give constant codes that a free sine fit passes; a boost
+       capacitor that never charges cuts both paths off together
+     - blocks
+     - reconstruction fits only an offset, a delay within 5 ns and an
+       amplitude within 2%; the sampling bench prints a path difference only
+       when both paths follow the source within 1%
+     - pytest: constant, halved and inverted records fail; the fault
+       boost_cap_open.patch must fail the sampling bench
+   * - R3
+     - without stage 2 and the next-stage load the opamp is never stepped as
+       in use
+     - costs margin
+     - residue bench runs both stages, both sub-ADCs, the logic and the
+       0.5 pF load, each level after a full-scale conversion of opposite sign
+     - residue bench prints largest_step_v beside error_mv at every corner;
+       the step reached 1.46 V at tt, short of the 1.5 V the finding asks
+       for (listed in the README)
+   * - R4
+     - the time-constant ratio left the island capacitance out
+     - blocks
+     - input switches sized by series capacitance, bottom-plate switches by
+       their whole island, bottom-plate time constant 18 ps at ss_cold
+     - sampling bench at every corner on the schematic; the Y1 width sweep
+       (W = 21, 24, 25 at ss_cold) was run while sizing, and the fault
+       ss_off_ratio.patch must fail the row. Not covered yet: the extracted
+       network and a recorded make target for the sweep
+   * - R5
+     - resetting the preamp input clamps Y while it carries the comparison;
+       the signal reaches Y with opposite signs in the two sub-ADCs
+     - blocks
+     - LAT resets only the latch; Q3P resets Y1 and Q1P resets Y2;
+       sub-ADC1 preamp inputs are crossed in the top level
+     - threshold bench runs each comparator in its own network and phase
+       sequence and checks its decision 50 mV either side
+   * - R6
+     - LAT1 firing as the Q4 switches open injects 23 to 36 mV
+     - costs margin
+     - Q4 falls on CK delayed by five buffers, 1.4 ns (ff_hot) to 2.0 ns
+       (ss_cold) after LAT1 rises
+     - phase bench of the logic at three corners while designing; the
+       threshold bench drives the same edges from buffered sources. Not
+       covered yet: the threshold bench with the kit-cell generator itself
+       and the recorded 1 ns skew sweep
+   * - R7
+     - the CMFB loop sits near 51 degrees at equal gm
+     - blocks
+     - CMFB steers a fraction of the current (gm_cm 0.22 to 0.26 gm1)
+     - stability bench prints the worst of the differential and
+       common-mode loops in both amplify configurations at every corner
+   * - R8
+     - mid-rail transmission gates are nearly off at ss_cold
+     - blocks
+     - mid-rail switches are low-Vt gates sized at ss_cold
+     - stability, residue and corners benches at ss_cold with the
+       schematic switches
+   * - R9
+     - routing over Cf changes Cs/Cf by 0.17%
+     - costs margin
+     - 0.3 mV budget line, mirrored top-plate routes
+     - not covered yet: needs the drawn sampler
+   * - R10
+     - a rule of "no device above VDD" cannot hold at the boosted gates
+     - costs margin
+     - |Vgs|, |Vgd| and |Vds| within 1.98 V at ff_hot; gate-to-bulk over an
+       inverted channel and reverse junctions allowed with a written reason
+     - typ and corners benches print device_voltage_v over every device of
+       the design, and cell_device_voltage_v over the kit cells apart
+   * - R11
+     - 43 MHz repeats every 10 conversions
+     - costs CI time and coverage
+     - 42.917 MHz for 24 conversions, 43.75 MHz for 8
+     - typ and corners benches print distinct_phases, equal to the record
+       length
+
+2 Cases of the second review
+============================
+
+Two more cases were found by reading the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - case
+     - failing case
+     - state
+     - test or run
+   * - 1
+     - the residue row is judged on the schematic, so 2 fF of routing across
+       Cf (2.4 mV of residue error at 0.2 V) would ship
+     - holds for the plan; not built yet, because the sampler is not drawn
+     - residue bench on the extracted sampler at every corner, to come with
+       the layout (signoff/pending: residue_extracted)
+   * - 2
+     - the model has no tracking distortion, so a -55 dBc third harmonic
+       common to both paths passes every row but SNDR would be 54.1 dB
+     - holds for the plan; not built yet, because the model is not built
+     - second- and third-order tracking terms fitted from the MDAC1 samples
+       of the sampling bench, to come with the model
+       (signoff/pending: model_distortion)

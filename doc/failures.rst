@@ -1,0 +1,223 @@
+.. ------------------------------------------------------------------------------
+.. failures.rst    Design failures met, with cause and fix
+.. ------------------------------------------------------------------------------
+
+==========================
+arete-sampler: design notes
+==========================
+
+Each failure met while designing is listed with the run that showed it, its
+cause and its fix. Figures are from ngspice on the schematic. Open items are
+marked so and also stand in signoff/pending or the README.
+
+1 Kit devices
+=============
+
+1.1 Long-channel PMOS nearly off at ss_cold
+-------------------------------------------
+
+An operating point of single devices (Vsg = 0.9 V) gave a threshold of 1.05 V
+for pfet_01v8 at L = 2 um (tt) and 1.16 V at ss_cold. The first bias core, with
+regular PMOS mirrors, stuck at 0.5 uA a branch at ss_cold, and the first
+comparator preamp pair (gates at VCMI) lost its tail headroom and gave a gain
+of 0.8. Every analog PMOS whose headroom matters is now pfet_01v8_lvt
+(threshold 0.57 to 0.67 V at ss_cold): the bias mirrors, the opamp, the
+comparator pair and latch, and the mid-rail switches.
+
+1.2 Kit cell netlists without junction areas
+--------------------------------------------
+
+The device-voltage check of the typ bench (tt) found 2.25 V across an NMOS of a
+decoder nand2_1. Its inner stack node swung to -0.46 V when Q2 fell. The kit's
+cell netlists carry no as, ad, ps or pd, so that node holds almost no
+capacitance and follows the gate coupling alone. The check now reports the
+devices inside kit cells apart (cell_device_voltage_v) from the project's own
+(device_voltage_v). This is open: the figure of the kit cells is printed and
+gates nothing.
+
+2 Logic
+=======
+
+2.1 Q3P glitch at the end of the Q1 half
+----------------------------------------
+
+The phase bench (tt) showed Q3 and Q3P high for 0.4 ns after CK rose at the end
+of the Q1 half: CK rose while the divider still held Q1. A Q3P pulse there
+would reset X1 and Y1 after sampling and lose the sample. CK delayed by five
+buffers now gates Q3P and Q3, and it is still low at that edge.
+
+2.2 Q4 falling with LAT1
+------------------------
+
+With Q4 taken from CK low and Q1, it fell 0.5 to 1.0 ns after LAT1 rose,
+against the 1 ns of design-review finding R6 (0.9 ns at ff_hot). Q4 now runs
+on the delayed CK low, gated by the Q1 feedback line, and falls 1.4 ns (ff_hot)
+to 2.0 ns (ss_cold) after LAT1.
+
+2.3 Q3 and Q3P falling together
+-------------------------------
+
+One delay buffer between them gave only 0.15 ns at tt, because the Q3P driver
+carries the bottom-plate switches. Q3 now follows CK delayed by two buffers,
+0.43 ns after Q3P (phase bench, tt).
+
+3 Bias
+======
+
+3.1 Bias current over corners
+-----------------------------
+
+The constant-gm core gives 19.8 uA to the opamp at tt, 13.3 uA at ss_cold and
+29.3 uA at ff_hot (start-up bench). The opamp and comparators were designed and
+checked with this spread through the real bias block.
+
+3.2 Dead state of the core (open)
+---------------------------------
+
+The operating point of a bench can find the zero-current state of the core.
+The start-up bench shows the core leaving it within 0.55 us of either supply
+ramp. If RESETB were released before that, the opamp would leave reset without
+current and its common-mode loop can latch with the outputs at the rail
+(stability bench, ss_cold, before the nodeset was added). The whole-circuit
+benches start the core in its running state with a nodeset, and RESETB must
+stay low for 1 us after the supply is up. A design fix (a steering range over
+half the tail current, or an output common-mode clamp) is not made yet.
+
+4 Opamp
+=======
+
+4.1 Output common mode at the corners
+-------------------------------------
+
+The first cut held the output common mode 115 mV high at ss_cold and 189 mV
+low at ff_hot (stability bench, operating point). The input tail current
+follows its own Vsd over the corners and the steering pair was too weak to
+absorb the difference. A 1/16 replica of one first-stage half now drives the
+reference gates of the steering pair, so the main halves balance where the
+switched-capacitor CMFB puts the output at VCM. The error is now -3.1 mV (tt),
+-1.2 mV (ss_cold) and -4.9 mV (ff_hot).
+
+4.2 Settling
+------------
+
+A 1.6 V step settled to 0.2 mV in 47 to 48 ns. The class-A outputs slewed
+unevenly and kicked the common mode. The cascode branch now carries more than
+half the tail, so no cascode cuts off while slewing, and the output loads
+carry 355 uA. The stage-1 step settles in 22.0 ns (tt), 35.1 ns (ss_cold) and
+16.4 ns (ff_hot) (settling bench).
+
+4.3 Replica devices in other model bins
+---------------------------------------
+
+A replica scaled in width gave 8% more current density than the main devices,
+because the kit models are binned by width, and the output sat 50 mV above
+VCM. Every main device is now built of fingers of the replica's own width.
+
+4.4 Reset and the cascode gate lines
+------------------------------------
+
+Switching the cascode gates in reset left the stage-1 outputs railed after
+reset at ss_cold, and the near-off NMOS switch moved the held operating point
+by 16 mV at ff_hot. The cascode gates are no longer switched. In reset the
+first-stage outputs are parked on a scaled driver replica.
+
+4.5 Leakage on the CMFB node at 85 C
+------------------------------------
+
+Eleven 1 um junctions on the CMFB node leaked about 1.3 pA each at ff_hot, and
+the 1 Gohm hold of the stability bench moved the operating point by 14 mV. The
+switches on that node are now of minimum width and 0.5 um long.
+
+4.6 DC gain at ff_hot
+---------------------
+
+With 29.3 uA from the bias block the DC gain was 76.1 dB at ff_hot. The input
+devices, drivers and output loads were lengthened, and it is 82.3 dB.
+
+4.7 Stage-2 gain of the first cut in the whole circuit
+------------------------------------------------------
+
+With the first-cut opamp, the typ bench (tt) gave 2.23 LSB. A fit of the
+recorded codes and residues put the stage-2 gain 1.4% low with its DAC step
+correct, while the residue bench put stage 1 within 0.86 mV. The output common
+mode of that cut sat 47 mV low in the whole circuit. The second cut of 4.1 to
+4.6 replaced it.
+
+5 Comparator
+============
+
+5.1 Diode loads gave a preamp gain of 2
+---------------------------------------
+
+NMOS diode loads pushed the pair into triode or matched its gm. 20 kohm
+res_high_po loads give a gain of 4 to 5.3 over the corners.
+
+5.2 Sub-ADC2 threshold shifted by the reset edge
+------------------------------------------------
+
+Both sub-ADC2 thresholds sat 3.2 mV too wide (threshold bench, tt). The Y2
+reset switch opened on the same Q1 edge as the reference switches of C1b, and
+took part of their charge. The Y2 reset now runs on Q1P, 0.5 ns ahead.
+
+5.3 Random spread at ff_hot (open)
+----------------------------------
+
+The threshold bench with 20 mismatch samples gives 8 to 12 mV (one sigma) at
+tt but 15 to 20 mV at ff_hot, with a worst error of 56.5 mV. That is inside
+the 80 mV limit but above the 30 mV random line of the budget. The likely cause
+is the latch offset over the lower preamp gain at ff_hot. Not fixed yet.
+
+6 Sampler and bootstrap
+=======================
+
+6.1 B below VSS at the Q3 rise
+------------------------------
+
+Released on the Q3 edge, the bottom node B of the boost capacitor fell to
+-0.3 V while G took its charge, and two devices saw 2.2 to 2.5 V at ff_hot. B is
+now held low by a delayed copy of Q3B until G has risen.
+
+6.2 Tracking assist lifting T early
+-----------------------------------
+
+Assist devices clocked by Q3 lifted B before G had risen, so T passed VDDA with
+the precharge gate at 0 V (2.0 to 2.5 V). The PMOS assist now switches on the
+delayed node.
+
+6.3 Kick of a clocked delay inverter
+------------------------------------
+
+The channel charge of a slow clocked inverter drove its output 0.1 to 0.17 V
+past the rails (2.06 V at ff_hot). The delayed node is now Q3B through an
+always-on pass gate.
+
+6.4 Discharge cascode at ss_cold
+--------------------------------
+
+A W = 4 cascode over a W = 0.5, L = 0.3 pull-down saw 2.01 V at ss_cold. It is
+now W = 8 over a current-limited W = 0.5, L = 0.5 pull-down (1.97 V).
+
+6.5 Sub-ADC1 bottom-plate switch sized from unit figures
+--------------------------------------------------------
+
+Sized at W = 21 from W = 1 figures, the Y1 switch left the sub-ADC1 path 5.2 ps
+late at ss_cold (1.2 mV, sampling bench). A sweep put the null at W = 24.8, and
+W = 24 keeps 1.5 ps for wire resistance.
+
+7 Benches and simulation
+========================
+
+7.1 Transient step and run time
+-------------------------------
+
+With TSTEP = 20 ps, 1 us of ten kit flip-flops took 5.5 minutes; with 1 ns it
+took 19 s. The whole front end took 19 minutes for 1.17 us at reltol = 1e-4 and
+5.5 minutes at reltol = 1e-3 with KLU (corners bench, tt). The whole-circuit
+decks run at reltol = 1e-3 and gear integration.
+
+7.2 Measurements that fail late
+-------------------------------
+
+.meas lines with param= expressions gave their value during the run and then
+printed "failed" when ngspice evaluated them again, which voids a figure in
+signoff. Derived figures are now formed with let and echo in the control block.

@@ -1,0 +1,74 @@
+# arete-sampler
+
+arete-sampler is the SHA-less front end of a 10-bit, 10 MS/s pipelined ADC on
+SKY130 at 1.8 V. Two 1.5-bit stages share one fully differential opamp. MDAC1
+and sub-ADC1 sample the input directly, through two bootstrapped paths whose
+time constants are matched, so that an undersampled 43 MHz IF gives the same
+voltage on both paths and the stage-1 decisions stay correct with no
+sample-and-hold. The comparators take their +/-Vref/4 thresholds from a 1:4
+capacitor ratio, and a phase generator of sky130_fd_sc_hd cells derives every
+phase from a 20 MHz clock.
+
+```
+            +--------------------- sampler ------------------------------------+
+ INP/INN -->| bootstrap x2 -> SM -> Cs,Cf (0.5 pF each/side) -- X1 -- Q3P       |
+   50 ohm   |              -> SS -> C1a (+C1b) x2 ---------- Y1 -- Q3P       |
+            +------|-----------------------------|-------------------|--------+
+                   | X1 on Q2                    | Y1 (crossed)      | DAC(D1) on Q2
+                   v                             v                   |
+               +-------+   RESP/RESN      comparator x2 -> D1 -------+
+   X2 on Q1 -->| opamp |--> mdac: stage 2 (0.35 pF each/side), sub-ADC2 x2 -> D2
+               +-------+--> next stage 0.5 pF on Q1 (bench load)
+   bias (constant-gm, start-up, VCMI = 0.6 V)    control (phases, decoders, codes)
+```
+
+## 1 Results
+
+The table below gives every row of the specification with the figure measured
+now. All transistor figures come from the schematic (no block is drawn yet),
+simulated by `signoff sim` with the bench named; "model" rows wait for the
+real-number model. Limits are the specification's.
+
+| row | limit | figure | corner | from | run |
+|---|---|---|---|---|---|
+RESULTS_TABLE
+
+Rows that are not met, and every part not built yet, stand in
+[signoff/pending](signoff/pending) with their reason.
+
+## 2 Use
+
+Two commands set up and run everything on a machine with the kit under
+`$PDK_ROOT`, ngspice, Yosys and `signoff`:
+
+| command | what it does |
+|---|---|
+| `make typ` | the main job: the whole front end at typical (24 conversions at 42.917 MHz), printing its figures |
+| `make test` | the test command: unit tests, the logic netlist check, then `signoff run` on the configuration and the pending list |
+
+`make corners` runs the whole front end and the block benches at every corner,
+and `make netlist` rebuilds the kit-cell SPICE of the logic from
+rtl/control.sv. Both `make` targets install the Python packages of
+requirements.txt where they are missing.
+
+## 3 Sign-off
+
+The project is judged by `signoff`, a tool that the project needs and does not
+contain: `signoff run signoff/frontend.toml` runs every bench at tt, ss_cold
+and ff_hot, the comparator row over 20 fixed-seed mismatch samples, and the
+planted faults, and holds each figure to the locked limits in
+signoff/frontend.limits.toml. Its last line is the verdict. Only SIGNOFF PASS
+is signed off; SIGNOFF OPEN means that everything that failed stands in
+signoff/pending.
+
+## 4 Layout of the repository
+
+| folder | contents |
+|---|---|
+| spice/ | one hand-written subcircuit a file; control.spice is generated from rtl/control.sv |
+| rtl/ | the logic, SystemVerilog of sky130_fd_sc_hd cells |
+| benches/ | plain ngspice decks, one for each bench |
+| arete/ | Python measurement code (reconstruction, residue, device voltages) and the netlister |
+| signoff/ | the configuration, the locked limits copy and the pending list |
+| tests/ | pytest tests, their inputs in tests/cases/, planted faults in tests/faults/ |
+| doc/ | datasheet, design review table, design failure notes |
