@@ -12,7 +12,7 @@ from arete import waves
 from arete.reconstruct import VREF, code_value
 
 LEVELS = np.linspace(-0.78, 0.78, 17)
-FULL_SCALE_STEP = 0.78
+FULL_SCALE_STEP = 0.8
 FIRST_CONVERSION = 110e-9
 PERIOD = 100e-9
 SETUP = 30e-9

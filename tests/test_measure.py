@@ -174,3 +174,15 @@ def test_stress_missing_node_fails(tmp_path):
     subcircuits, top = stress.parse(NETLIST)
     with pytest.raises(stress.NetlistError):
         stress.worst(stress.devices(subcircuits, top), stress.read_raw(tmp_path / "nodes.raw"))
+
+
+def test_stress_tags_kit_cell_devices():
+    netlist = NETLIST + """
+.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends
+x2 n1 0 0 n2 n2 n3 sky130_fd_sc_hd__inv_1
+"""
+    subcircuits, top = stress.parse(netlist)
+    tags = {name: cell for name, _, cell in stress.devices(subcircuits, top)}
+    assert tags == {"x1.xm1": "", "x1.xm2": "", "x2.x0": "sky130_fd_sc_hd__inv_1"}
