@@ -8,7 +8,7 @@ KIT_LIB  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CORNERS  := tt,ss_cold,ff_hot
 
-.PHONY: all deps typ corners test unit netlist check-netlist signoff clean
+.PHONY: all deps typ corners test unit netlist check-netlist signoff plots clean
 
 all: test
 
@@ -63,3 +63,12 @@ clean:
 
 benches/residue_input.inc: arete/residue.py
 	$(PYTHON) -m arete.residue --write-input > $@
+
+# ------------------------------------------------------------------------------
+# Datasheet plots (from the typ and residue benches at tt)
+# ------------------------------------------------------------------------------
+
+plots: deps
+	signoff sim $(CONFIG) typ residue --corner tt --out build/plots
+	$(PYTHON) -m arete.plots --typ build/plots/spec/typ/tt/record.txt \
+	    --residue build/plots/spec/residue/tt/record.txt --out doc

@@ -60,6 +60,26 @@ def fit_error(instants, rebuilt, amplitude, frequency, phase=0.0, steps=2001):
     return best
 
 
+def read_record(path, start, count, vdd, period=100e-9):
+    """D1, D2 and the stage-2 residue of each recorded conversion.
+
+    D1 is read late in the stage-1 amplify phase, D2 late in the stage-2 one,
+    and the residue just before the next stage samples it.
+    """
+    table = waves.read_wrdata(path, ["d1h", "d1l", "d2h", "d2l", "resp", "resn"])
+    starts = start + period * np.arange(count)
+    half = vdd / 2
+
+    def code(high, low, at):
+        return code_value(waves.sample(table[high], at) > half, waves.sample(table[low], at) > half)
+
+    d1 = code("d1h", "d1l", starts + 0.95 * period)
+    d2 = code("d2h", "d2l", starts + 1.45 * period)
+    at = starts + 1.498 * period
+    residue2 = waves.sample(table["resp"], at) - waves.sample(table["resn"], at)
+    return d1, d2, residue2
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("table", help="wrdata file of d1h d1l d2h d2l resp resn")
@@ -74,23 +94,14 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
-    names = ["d1h", "d1l", "d2h", "d2l", "resp", "resn"]
     try:
-        table = waves.read_wrdata(args.table, names)
-        starts = args.start + args.period * np.arange(args.count)
-        d1_at = starts + 0.95 * args.period
-        d2_at = starts + 1.45 * args.period
-        residue_at = starts + 1.498 * args.period
-        half = vdd / 2
-        d1 = code_value(waves.sample(table["d1h"], d1_at) > half, waves.sample(table["d1l"], d1_at) > half)
-        d2 = code_value(waves.sample(table["d2h"], d2_at) > half, waves.sample(table["d2l"], d2_at) > half)
-        residue2 = waves.sample(table["resp"], residue_at) - waves.sample(table["resn"], residue_at)
+        d1, d2, residue2 = read_record(args.table, args.start, args.count, vdd, args.period)
     except (waves.WaveError, RecordError) as error:
         print(f"reconstruct: {error}", file=sys.stderr)
         return 1
 
     rebuilt = rebuild(d1, d2, residue2)
-    instants = starts + args.period / 4
+    instants = args.start + args.period * (np.arange(args.count) + 0.25)
     error, delay, gain, offset = fit_error(instants, rebuilt, args.amplitude, args.frequency, args.phase)
     phases = np.round(((instants * args.frequency) % 1.0) * 1e6).astype(int)
     if args.dump:

@@ -58,6 +58,21 @@ def residue_error(vin, d1, residue, gain=2.0):
     return float(np.max(np.abs(error - offset))), float(offset)
 
 
+def read_levels(path, start, vdd, stride=2, period=PERIOD):
+    """D1, the stage-1 residue at the end of each level's amplify phase, and
+    the output just before that phase began."""
+    table = waves.read_wrdata(path, ["d1h", "d1l", "resp", "resn"])
+    starts = start + stride * period * np.arange(len(LEVELS))
+    end = starts + 0.995 * period
+    begin = starts + 0.505 * period
+    d1 = code_value(waves.sample(table["d1h"], end) > vdd / 2, waves.sample(table["d1l"], end) > vdd / 2)
+
+    def differential(at):
+        return waves.sample(table["resp"], at) - waves.sample(table["resn"], at)
+
+    return d1, differential(end), differential(begin)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--write-input", action="store_true", help="print the bench's input sources")
@@ -75,19 +90,12 @@ def main(argv=None):
     vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
 
     try:
-        levels = LEVELS
-        table = waves.read_wrdata(args.table, ["d1h", "d1l", "resp", "resn"])
-        starts = args.start + args.stride * args.period * np.arange(len(levels))
-        end = starts + 0.995 * args.period
-        begin = starts + 0.505 * args.period
-        d1 = code_value(waves.sample(table["d1h"], end) > vdd / 2, waves.sample(table["d1l"], end) > vdd / 2)
-        residue = waves.sample(table["resp"], end) - waves.sample(table["resn"], end)
-        before = waves.sample(table["resp"], begin) - waves.sample(table["resn"], begin)
+        d1, residue, before = read_levels(args.table, args.start, vdd, args.stride, args.period)
     except (OSError, ValueError) as error:  # WaveError and RecordError too
         print(f"residue: {error}", file=sys.stderr)
         return 1
 
-    error, offset = residue_error(levels, d1, residue)
+    error, offset = residue_error(LEVELS, d1, residue)
     print(f"offset_mv = {offset * 1e3:.4f}")
     print(f"largest_step_v = {np.max(np.abs(residue - before)):.4f}")
     print(f"error_mv = {error * 1e3:.4f}")

@@ -1,0 +1,70 @@
+phases: kit-cell phase generator timing
+* ------------------------------------------------------------------------------
+* phases.sp    Edges of the phase generator
+* ------------------------------------------------------------------------------
+* The logic alone, loaded with about the gate capacitance of its blocks.
+* Conversion 1 starts at the CK rise at 210 ns; all edges are read at VDD/2.
+
+vddd   vddd   0 {vdd}
+vck    ck_s   0 pulse(0 {vdd} 110n 100p 100p 24.9n 50n)
+vrst   rst_s  0 pwl(0 0 100n 0 100.1n {vdd})
+rck    ck_s   ck     50
+rrst   rst_s  resetb 50
+vhigh  high   0 {vdd}
+vlow   low    0 0
+
+xlogic ck resetb high low high low high low high low q1 q1b q1p q2 q2b q2p q3 q3b q3p q4 q4b
++ lat1 lat2 rst rstb qz e1p e1pb e1z e1zb e1m e1mb e2p e2pb e2z e2zb e2m e2mb d11 d10 d21 d20 vddd 0 control
+
+* gate loads of the sampler, mdac, opamp and comparators (estimates)
+cq1   q1   0 100f
+cq2   q2   0 100f
+cq3   q3   0 40f
+cq3p  q3p  0 250f
+cq4   q4   0 100f
+cq2p  q2p  0 100f
+cqz   qz   0 30f
+clat1 lat1 0 40f
+clat2 lat2 0 40f
+
+
+.tran 0.1n 320n
+
+.control
+set num_threads=1
+run
+let half = v(high)[0] / 2
+meas tran q1_rise when v(q1)=$&half rise=1 td=209n
+meas tran q1_fall when v(q1)=$&half fall=1 td=209n
+meas tran q1p_fall when v(q1p)=$&half fall=1 td=209n
+meas tran q2_rise when v(q2)=$&half rise=1 td=255n
+meas tran q2_fall when v(q2)=$&half fall=1 td=209n
+meas tran q2p_fall when v(q2p)=$&half fall=1 td=209n
+meas tran q3_fall when v(q3)=$&half fall=1 td=209n
+meas tran q3p_fall when v(q3p)=$&half fall=1 td=209n
+meas tran q4_rise when v(q4)=$&half rise=1 td=209n
+meas tran q4_fall when v(q4)=$&half fall=1 td=209n
+meas tran lat1_rise when v(lat1)=$&half rise=1 td=255n
+meas tran lat2_rise when v(lat2)=$&half rise=1 td=209n
+meas tran qz_rise when v(qz)=$&half rise=1 td=209n
+meas tran qz_fall when v(qz)=$&half fall=1 td=209n
+let no_overlap_ns    = (q1_rise - q2_fall) * 1e9
+let no_overlap_2_ns  = (q2_rise - q1_fall) * 1e9
+let q3_after_q3p_ns  = (q3_fall - q3p_fall) * 1e9
+let q4_after_q3_ns   = (q4_rise - q3_fall) * 1e9
+let q4_after_lat1_ns = (q4_fall - lat1_rise) * 1e9
+let q2_after_q2p_ns  = (q2_fall - q2p_fall) * 1e9
+let lat2_after_q2p_ns = (lat2_rise - q2p_fall) * 1e9
+let qz_before_q1_ns  = (q1_rise - qz_fall) * 1e9
+let qz_after_q2_ns   = (qz_rise - q2_fall) * 1e9
+echo "no_overlap_ns = $&no_overlap_ns"
+echo "no_overlap_2_ns = $&no_overlap_2_ns"
+echo "q3_after_q3p_ns = $&q3_after_q3p_ns"
+echo "q4_after_q3_ns = $&q4_after_q3_ns"
+echo "q4_after_lat1_ns = $&q4_after_lat1_ns"
+echo "q2_after_q2p_ns = $&q2_after_q2p_ns"
+echo "lat2_after_q2p_ns = $&lat2_after_q2p_ns"
+echo "qz_before_q1_ns = $&qz_before_q1_ns"
+echo "qz_after_q2_ns = $&qz_after_q2_ns"
+.endc
+.end
