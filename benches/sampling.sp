@@ -1,4 +1,7 @@
+sampling: MDAC1 and sub-ADC1 path difference at 43.75 MHz full scale
+* ------------------------------------------------------------------------------
 * sampling.sp    MDAC1 and sub-ADC1 path difference, 43.75 MHz full scale
+* ------------------------------------------------------------------------------
 
 * ------------------------------------------------------------------------------
 * Supplies and references

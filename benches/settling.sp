@@ -1,3 +1,5 @@
+settling: opamp amplify settling of full-scale steps
+* ------------------------------------------------------------------------------
 * settling.sp    Amplify settling of full-scale steps in both configurations
 * ------------------------------------------------------------------------------
 

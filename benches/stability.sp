@@ -1,3 +1,5 @@
+stability: opamp loop gain in both amplify configurations
+* ------------------------------------------------------------------------------
 * stability.sp    Opamp loop gain in both amplify configurations
 * ------------------------------------------------------------------------------
 

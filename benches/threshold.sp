@@ -1,3 +1,4 @@
+threshold: comparator thresholds by bisection
 * ------------------------------------------------------------------------------
 * threshold.sp    Comparator thresholds in their sub-ADC networks
 * ------------------------------------------------------------------------------

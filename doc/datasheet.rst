@@ -67,7 +67,9 @@ must not leave reset without its current.
 =================
 
 The table below gives the specification's rows at the corners tt (1.8 V,
-27 C), ss_cold (ss, 1.71 V, -40 C) and ff_hot (ff, 1.89 V, 85 C).
+27 C), ss_cold (ss, 1.71 V, -40 C) and ff_hot (ff, 1.89 V, 85 C), from one
+whole ``signoff run signoff/frontend.toml``. The comparator figure is the
+worst of 20 fixed-seed mismatch samples at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -80,45 +82,45 @@ The table below gives the specification's rows at the corners tt (1.8 V,
      - bench
    * - rebuilt input error, 24 conversions at 42.917 MHz (LSB)
      - 1
-     - 0.19
-     - not run
-     - not run
+     - 0.18
+     - (tt only)
+     - (tt only)
      - typ
    * - rebuilt input error, 8 conversions at 43.75 MHz (LSB)
      - 1
      - 0.18
-     - 0.30
+     - 0.31
      - 0.38
      - corners
    * - sampled-voltage difference of the two paths (mV)
      - 10
-     - PATH_TT
-     - PATH_SS
-     - PATH_FF
+     - 0.41
+     - 0.67
+     - 0.34
      - sampling
    * - stage-1 residue error, offset removed (mV)
      - 2
-     - RES_TT
-     - RES_SS
-     - RES_FF
+     - 0.66
+     - 0.62
+     - 0.86
      - residue
    * - opamp phase margin, worst of four loops (deg)
      - 60 min
-     - PM_TT
-     - PM_SS
-     - PM_FF
+     - 70.2
+     - 72.4
+     - 70.2
      - stability
    * - comparator threshold error, worst of 20 samples (mV)
      - 80
-     - THR_TT
-     - THR_SS
-     - THR_FF
+     - 27.8
+     - 19.0
+     - 55.4
      - threshold
    * - bias start-up after a 100 ns or 100 us ramp (us)
      - 2
-     - SU_TT
-     - SU_SS
-     - SU_FF
+     - 0.38
+     - 0.55
+     - 0.30
      - startup
    * - supply current (mA)
      - 2.8 at tt
@@ -126,6 +128,18 @@ The table below gives the specification's rows at the corners tt (1.8 V,
      - 1.01
      - 2.68
      - typ, corners
+   * - output common mode of the first recorded conversion, error (mV)
+     - (none)
+     - 15.4
+     - 36.9
+     - 17.9
+     - corners
+   * - worst own device voltage, Vgs, Vgd or Vds (V)
+     - 1.98 at ff_hot
+     - 1.895
+     - 1.935
+     - 1.991
+     - corners
 
 At tt the opamp with its CMFB takes 1.37 mA (stability bench), each comparator
 about 67 uA with its bias current (threshold bench) and the logic 0.03 mA
@@ -250,8 +264,11 @@ at tt and its error (``make plots``).
   on the schematic only.
 - The real-number model, its SNDR and SFDR, the logic's own bench and the
   OpenROAD flow are not built yet.
-- The worst device voltage at ff_hot is DEVICE_FF V against the 1.98 V design
-  rule (corners bench), on the comparator latch reset device.
-- The threshold bench builds each sub-ADC network from the same kit devices
-  in the deck and drives the phases from buffered sources with the logic's
-  edges, instead of the sampler and mdac cells and the kit-cell generator.
+- The worst device voltage at ff_hot is 1.991 V against the 1.98 V design
+  rule (corners bench), on latch devices of the sub-ADC2 comparators, whose
+  internal nodes ring 0.01 to 0.05 V past the rails on the latch edges.
+- The threshold bench builds each sub-ADC network from kit devices in the
+  deck, whose switch sizes are not those of the sampler and mdac cells, and
+  drives the phases from buffered sources with the logic's edges instead of
+  the kit-cell generator.
+- RESETB must stay low for 1 us after power-up (section 2).

@@ -50,9 +50,8 @@ now. "Not covered yet" names what is still missing.
      - costs margin
      - residue bench runs both stages, both sub-ADCs, the logic and the
        0.5 pF load, each level after a full-scale conversion of opposite sign
-     - residue bench prints largest_step_v beside error_mv at every corner;
-       the step reached 1.46 V at tt, short of the 1.5 V the finding asks
-       for (listed in the README)
+     - residue bench prints largest_step_v beside error_mv at every corner
+       (1.556 to 1.558 V, each step from a full-scale conversion)
    * - R4
      - the time-constant ratio left the island capacitance out
      - blocks
@@ -75,10 +74,10 @@ now. "Not covered yet" names what is still missing.
      - costs margin
      - Q4 falls on CK delayed by five buffers, 1.4 ns (ff_hot) to 2.0 ns
        (ss_cold) after LAT1 rises
-     - phase bench of the logic at three corners while designing; the
-       threshold bench drives the same edges from buffered sources. Not
-       covered yet: the threshold bench with the kit-cell generator itself
-       and the recorded 1 ns skew sweep
+     - phases bench prints q4_after_lat1_ns (1.43 to 2.10 ns over the
+       corners); the threshold bench drives the same edges from buffered
+       sources. Not covered yet: the threshold bench with the kit-cell
+       generator itself and the recorded 1 ns skew sweep
    * - R7
      - the CMFB loop sits near 51 degrees at equal gm
      - blocks
@@ -102,7 +101,8 @@ now. "Not covered yet" names what is still missing.
      - |Vgs|, |Vgd| and |Vds| within 1.98 V at ff_hot; gate-to-bulk over an
        inverted channel and reverse junctions allowed with a written reason
      - typ and corners benches print device_voltage_v over every device of
-       the design, and cell_device_voltage_v over the kit cells apart
+       the design, and cell_device_voltage_v over the kit cells apart; at
+       ff_hot it is 1.991 V, over the rule (signoff/pending)
    * - R11
      - 43 MHz repeats every 10 conversions
      - costs CI time and coverage

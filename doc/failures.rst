@@ -134,14 +134,20 @@ switches on that node are now of minimum width and 0.5 um long.
 With 29.3 uA from the bias block the DC gain was 76.1 dB at ff_hot. The input
 devices, drivers and output loads were lengthened, and it is 82.3 dB.
 
-4.7 Stage-2 gain of the first cut in the whole circuit
-------------------------------------------------------
+4.7 Charge left on the opamp inputs between stages
+--------------------------------------------------
 
-With the first-cut opamp, the typ bench (tt) gave 2.23 LSB. A fit of the
-recorded codes and residues put the stage-2 gain 1.4% low with its DAC step
-correct, while the residue bench put stage 1 within 0.86 mV. The output common
-mode of that cut sat 47 mV low in the whole circuit. The second cut of 4.1 to
-4.6 replaced it.
+The typ bench (tt) gave 2.23 LSB with the first-cut opamp and 2.31 LSB with
+the second. A fit of the recorded codes and residues put the stage-2 gain
+1.5% low with its DAC step exact, while the residue bench put stage 1 within
+0.9 mV. The waveforms showed the cause: in each non-overlap gap the opamp
+inputs float, collect the switch charge of the stage that has just let go
+(33 mV between them), and share it with the next summing node when it joins.
+The residue bench showed the same memory in stage 1 as a 1.7 mV step between
+the levels that followed a positive and a negative full-scale conversion. The
+logic now drives QZ, which clears both opamp inputs to VCMI for 0.4 ns in each
+gap and ends 0.35 ns before the next phase. The typ bench gives 0.18 LSB and
+the residue bench 0.66 mV at tt.
 
 5 Comparator
 ============
@@ -163,9 +169,35 @@ took part of their charge. The Y2 reset now runs on Q1P, 0.5 ns ahead.
 ----------------------------------
 
 The threshold bench with 20 mismatch samples gives 8 to 12 mV (one sigma) at
-tt but 15 to 20 mV at ff_hot, with a worst error of 56.5 mV. That is inside
+tt but 15 to 20 mV at ff_hot, with a worst error of 55.4 mV. That is inside
 the 80 mV limit but above the 30 mV random line of the budget. The likely cause
 is the latch offset over the lower preamp gain at ff_hot. Not fixed yet.
+
+5.4 Latch reset kicking the preamp outputs
+------------------------------------------
+
+When LAT fell, the latch input gates dumped their channel charge into the
+preamp outputs, which swung to -0.8 V (corners bench, tt), and the input pair
+saw 1.97 V. A 50 fF MIM on each preamp output now holds the kick near -0.3 V.
+Because the kick also reaches Y through the pair, LAT2 now ends at the CK fall
+inside Q1, while Y2 is still held by its reset switch, instead of at the end
+of Q1. The comparators' set-reset stages hold D2 through Q1.
+
+5.5 Floating node of the NOR set-reset stage
+--------------------------------------------
+
+The series PMOS of the NOR set-reset stage left their middle node floating
+after each decision, and gate coupling lifted it 0.12 V above VDDA (2.00 V
+across one device, corners bench, ff_hot). Swapping the series order did not
+help. The stage is now a pair of weak cross-coupled inverters that the latch
+outputs override through NMOS devices, with no series stack.
+
+5.6 Latch nodes past the rails (open)
+-------------------------------------
+
+LATB, LATP and LATN of the sub-ADC2 comparators still ring 0.01 to 0.05 V past
+the rails on the latch edges, and eight latch devices see 1.981 to 1.991 V at
+ff_hot against the 1.98 V rule (corners bench). Not fixed yet.
 
 6 Sampler and bootstrap
 =======================
@@ -197,7 +229,14 @@ always-on pass gate.
 A W = 4 cascode over a W = 0.5, L = 0.3 pull-down saw 2.01 V at ss_cold. It is
 now W = 8 over a current-limited W = 0.5, L = 0.5 pull-down (1.97 V).
 
-6.5 Sub-ADC1 bottom-plate switch sized from unit figures
+6.5 B below VSS after reset at ff_hot
+-------------------------------------
+
+In the whole front end the first Q3 after reset pulled B to -0.1 V and P with
+it, which put 2.01 V across xmoff (corners bench, ff_hot). The pull-down of B
+is now W = 16, which halves the dip.
+
+6.6 Sub-ADC1 bottom-plate switch sized from unit figures
 --------------------------------------------------------
 
 Sized at W = 21 from W = 1 figures, the Y1 switch left the sub-ADC1 path 5.2 ps

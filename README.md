@@ -24,17 +24,36 @@ phase from a 20 MHz clock.
 
 ## 1 Results
 
-The table below gives every row of the specification with the figure measured
-now. All transistor figures come from the schematic (no block is drawn yet),
-simulated by `signoff sim` with the bench named; "model" rows wait for the
-real-number model. Limits are the specification's.
+The table below gives every row of the specification with its worst figure
+over the corners tt, ss_cold and ff_hot, from one whole `signoff run
+signoff/frontend.toml` of this tree (verdict SIGNOFF OPEN). Every transistor
+figure comes from the schematic, because no block is drawn yet. The rows of
+the real-number model, the logic bench and the flow are not built yet. Limits
+are the specification's.
 
 | row | limit | figure | corner | from | run |
 |---|---|---|---|---|---|
-RESULTS_TABLE
+| path_difference | at most 10 mV | 0.67 mV (tt 0.41, ff_hot 0.34) | ss_cold | schematic | sampling bench |
+| residue_error | at most 2 mV | 0.86 mV (tt 0.66, ss_cold 0.62) | ff_hot | schematic | residue bench |
+| phase_margin | at least 60 deg | 70.2 deg (ss_cold 72.4) | ff_hot | schematic | stability bench |
+| comparator_threshold | at most 80 mV | 55.4 mV (tt 27.8, ss_cold 19.0), 20 samples | ff_hot | schematic | threshold bench |
+| supply_current | at most 2.8 mA | 1.70 mA | tt | schematic | typ bench |
+| sndr | at least 55 dB | not built |  | model | pending |
+| model_agreement | at most 1 mV | not built |  | model | pending |
+| function_typical | at most 1 LSB | 0.18 LSB | tt | schematic | typ bench |
+| function_corners | at most 1 LSB | 0.38 LSB (tt 0.18, ss_cold 0.31) | ff_hot | schematic | corners bench |
+| startup | at most 2 us | 0.55 us (tt 0.38, ff_hot 0.30) | ss_cold | schematic | startup bench |
+| logic_bench, logic_reset | 0 | not built |  |  | pending |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | not built |  |  | pending |
+| path_difference_stretch (stretch) | at most 4 mV | 0.67 mV | ss_cold | schematic | sampling bench |
+| sfdr (stretch) | at least 70 dB | not built |  | model | pending |
 
-Rows that are not met, and every part not built yet, stand in
-[signoff/pending](signoff/pending) with their reason.
+Every part not built yet, and every figure that misses its own design rule,
+stands in [signoff/pending](signoff/pending) with its reason. Among those,
+the worst device voltage at ff_hot is 1.991 V against the 1.98 V rule of the
+design (corners bench), on latch devices of the sub-ADC2 comparators. The
+planted faults (an SS switch sized for C1b, and a boost capacitor left off its
+node) both fail the path_difference row, as they must.
 
 ## 2 Use
 
