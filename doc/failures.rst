@@ -197,7 +197,11 @@ outputs override through NMOS devices, with no series stack.
 
 LATB, LATP and LATN of the sub-ADC2 comparators still ring 0.01 to 0.05 V past
 the rails on the latch edges, and eight latch devices see 1.981 to 1.991 V at
-ff_hot against the 1.98 V rule (corners bench). Not fixed yet.
+ff_hot against the 1.98 V rule (corners bench). The LAT2 line itself rises
+0.05 V above VDDD. An LAT inverter of half width slowed LATB and lowered the
+worst figure to 1.983 V, with the set devices then the worst (corners bench,
+ff_hot, trial copy); it was not kept, because the rule was still missed and
+the threshold run would have had to be repeated. Not fixed yet.
 
 6 Sampler and bootstrap
 =======================
