@@ -7,8 +7,9 @@ CONFIG   := signoff/frontend.toml
 KIT_LIB  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CORNERS  := tt,ss_cold,ff_hot
+CROSSINGS := ss_hot_1v71,ss_cold_1v89,ff_hot_1v71,ff_cold_1v89,sf_typ,fs_typ,ss_cold_rc_low,ff_hot_rc_high
 
-.PHONY: all deps typ corners test unit netlist check-netlist signoff plots clean
+.PHONY: all deps typ corners crossings mismatch test unit netlist check-netlist signoff plots clean
 
 all: test
 
@@ -42,8 +43,21 @@ typ: deps
 	signoff sim $(CONFIG) typ --corner tt
 
 corners: deps
-	signoff sim $(CONFIG) corners sampling residue stability startup --corner $(CORNERS)
+	signoff sim $(CONFIG) corners sampling residue stability startup phases --corner $(CORNERS)
 	signoff sim $(CONFIG) threshold --corner $(CORNERS) --samples 20
+
+# Crossings of the supply, temperature and process ranges, and the mismatch run
+# of the sampling paths, are recorded in the datasheet, failures too.
+crossings: deps
+	signoff sim benches/crossings.toml sampling stability threshold startup phases corners \
+	    --corner $(CROSSINGS) --samples 0 --out build/crossings; \
+	$(PYTHON) -m arete.tables build/crossings/spec/values.csv --source "make crossings" \
+	    --title "Rows at the crossings of the specification's ranges" > doc/crossings.rst
+
+mismatch: deps
+	signoff sim benches/mismatch.toml sampling capratio --corner tt --samples 10 --out build/mismatch; \
+	$(PYTHON) -m arete.tables build/mismatch/spec/values.csv --source "make mismatch" \
+	    --title "Sampling paths over 10 mismatch samples at tt, seeds 1 to 10" > doc/mismatch.rst
 
 signoff: deps
 	signoff run $(CONFIG)

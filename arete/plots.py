@@ -44,8 +44,8 @@ def main(argv=None):
     parser.add_argument("--out", default="doc")
     args = parser.parse_args(argv)
     try:
-        d1, d2, residue2 = reconstruct.read_record(args.typ, 310e-9, 24, 1.8)
-        levels_d1, output, _ = residue.read_levels(args.residue, 410e-9, 1.8)
+        d1, d2, residue2, _ = reconstruct.read_record(args.typ, 310e-9, 24, 1.8)
+        levels_d1, output, _, _ = residue.read_levels(args.residue, 410e-9, 1.8)
     except (OSError, ValueError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

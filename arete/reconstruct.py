@@ -18,6 +18,7 @@ VREF = 0.8
 LSB = 2 * VREF / 1024
 DELAY_RANGE = 5e-9
 AMPLITUDE_RANGE = 0.02
+LOAD_FOLLOW = 1e-3
 
 
 class RecordError(ValueError):
@@ -61,12 +62,16 @@ def fit_error(instants, rebuilt, amplitude, frequency, phase=0.0, steps=2001):
 
 
 def read_record(path, start, count, vdd, period=100e-9):
-    """D1, D2 and the stage-2 residue of each recorded conversion.
+    """D1, D2 and the stage-2 residue of each recorded conversion, and the
+    largest distance of the next stage's top plates from RESP/RESN.
 
     D1 is read late in the stage-1 amplify phase, D2 late in the stage-2 one,
-    and the residue just before the next stage samples it.
+    and the residue just before the next stage samples it. The top plates are
+    compared 1 ns before Q1 falls, while the next stage still draws charge; a
+    load that lags by more than 1 mV there is not connected as in use, and
+    the record gives no figure.
     """
-    table = waves.read_wrdata(path, ["d1h", "d1l", "d2h", "d2l", "resp", "resn"])
+    table = waves.read_wrdata(path, ["d1h", "d1l", "d2h", "d2l", "resp", "resn", "topp", "topn"])
     starts = start + period * np.arange(count)
     half = vdd / 2
 
@@ -77,12 +82,17 @@ def read_record(path, start, count, vdd, period=100e-9):
     d2 = code("d2h", "d2l", starts + 1.45 * period)
     at = starts + 1.498 * period
     residue2 = waves.sample(table["resp"], at) - waves.sample(table["resn"], at)
-    return d1, d2, residue2
+    late = starts + 1.49 * period
+    follow = max(np.max(np.abs(waves.sample(table[out], late) - waves.sample(table[top], late)))
+                 for out, top in (("resp", "topp"), ("resn", "topn")))
+    if not follow <= LOAD_FOLLOW:
+        raise RecordError(f"next-stage top plates end {follow * 1e3:.2f} mV from RESP/RESN, over 1 mV")
+    return d1, d2, residue2, follow
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("table", help="wrdata file of d1h d1l d2h d2l resp resn")
+    parser.add_argument("table", help="wrdata file of d1h d1l d2h d2l resp resn and the next-stage top plates")
     parser.add_argument("--start", type=float, required=True, help="first recorded conversion's CK rise (s)")
     parser.add_argument("--count", type=int, required=True)
     parser.add_argument("--period", type=float, default=100e-9)
@@ -95,7 +105,7 @@ def main(argv=None):
 
     vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
     try:
-        d1, d2, residue2 = read_record(args.table, args.start, args.count, vdd, args.period)
+        d1, d2, residue2, follow = read_record(args.table, args.start, args.count, vdd, args.period)
     except (waves.WaveError, RecordError) as error:
         print(f"reconstruct: {error}", file=sys.stderr)
         return 1
@@ -107,6 +117,7 @@ def main(argv=None):
     if args.dump:
         np.savetxt(args.dump, np.column_stack([instants, d1, d2, residue2, rebuilt]),
                    header="instant d1 d2 residue2 rebuilt")
+    print(f"load_follow_mv = {follow * 1e3:.4f}")
     print(f"delay_ns = {delay * 1e9:.4f}")
     print(f"gain = {gain:.5f}")
     print(f"offset_mv = {offset * 1e3:.4f}")

@@ -9,9 +9,9 @@ import sys
 import numpy as np
 
 from arete import waves
-from arete.reconstruct import VREF, code_value
+from arete.reconstruct import LOAD_FOLLOW, VREF, RecordError, code_value
 
-LEVELS = np.linspace(-0.78, 0.78, 17)
+LEVELS = np.linspace(-0.8, 0.8, 17)
 FULL_SCALE_STEP = 0.8
 FIRST_CONVERSION = 110e-9
 PERIOD = 100e-9
@@ -59,9 +59,10 @@ def residue_error(vin, d1, residue, gain=2.0):
 
 
 def read_levels(path, start, vdd, stride=2, period=PERIOD):
-    """D1, the stage-1 residue at the end of each level's amplify phase, and
-    the output just before that phase began."""
-    table = waves.read_wrdata(path, ["d1h", "d1l", "resp", "resn"])
+    """D1, the stage-1 residue at the end of each level's amplify phase, the
+    output just before that phase began, and the largest distance of the next
+    stage's top plates from RESP/RESN 1 ns before the level's Q1 ends."""
+    table = waves.read_wrdata(path, ["d1h", "d1l", "resp", "resn", "topp", "topn"])
     starts = start + stride * period * np.arange(len(LEVELS))
     end = starts + 0.995 * period
     begin = starts + 0.505 * period
@@ -70,13 +71,18 @@ def read_levels(path, start, vdd, stride=2, period=PERIOD):
     def differential(at):
         return waves.sample(table["resp"], at) - waves.sample(table["resn"], at)
 
-    return d1, differential(end), differential(begin)
+    late = starts + 0.49 * period
+    follow = max(np.max(np.abs(waves.sample(table[out], late) - waves.sample(table[top], late)))
+                 for out, top in (("resp", "topp"), ("resn", "topn")))
+    if not follow <= LOAD_FOLLOW:
+        raise RecordError(f"next-stage top plates end {follow * 1e3:.2f} mV from RESP/RESN, over 1 mV")
+    return d1, differential(end), differential(begin), follow
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--write-input", action="store_true", help="print the bench's input sources")
-    parser.add_argument("table", nargs="?", help="wrdata file of d1h d1l resp resn")
+    parser.add_argument("table", nargs="?", help="wrdata file of d1h d1l resp resn and the next-stage top plates")
     parser.add_argument("--start", type=float, default=410e-9, help="CK rise of the first level's conversion (s)")
     parser.add_argument("--stride", type=int, default=2, help="conversions from one level to the next")
     parser.add_argument("--period", type=float, default=100e-9)
@@ -90,12 +96,13 @@ def main(argv=None):
     vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
 
     try:
-        d1, residue, before = read_levels(args.table, args.start, vdd, args.stride, args.period)
+        d1, residue, before, follow = read_levels(args.table, args.start, vdd, args.stride, args.period)
     except (OSError, ValueError) as error:  # WaveError and RecordError too
         print(f"residue: {error}", file=sys.stderr)
         return 1
 
     error, offset = residue_error(LEVELS, d1, residue)
+    print(f"load_follow_mv = {follow * 1e3:.4f}")
     print(f"offset_mv = {offset * 1e3:.4f}")
     print(f"largest_step_v = {np.max(np.abs(residue - before)):.4f}")
     print(f"error_mv = {error * 1e3:.4f}")

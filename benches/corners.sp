@@ -28,7 +28,7 @@ meas tran resp_first find v(resp) at=459.8n
 meas tran resn_first find v(resn) at=459.8n
 let cm_error_mv = abs((resp_first + resn_first) / 2 - 0.9) * 1000
 echo "cm_error_mv = $&cm_error_mv"
-wrdata record.txt v(d1_1) v(d1_0) v(d2_1) v(d2_0) v(resp) v(resn)
+wrdata record.txt v(d1_1) v(d1_0) v(d2_1) v(d2_0) v(resp) v(resn) v(xload.top_p) v(xload.top_n)
 set filetype=binary
 write nodes.raw
 .endc

@@ -53,6 +53,7 @@ let no_overlap_2_ns  = (q2_rise - q1_fall) * 1e9
 let q3_after_q3p_ns  = (q3_fall - q3p_fall) * 1e9
 let q4_after_q3_ns   = (q4_rise - q3_fall) * 1e9
 let q4_after_lat1_ns = (q4_fall - lat1_rise) * 1e9
+let q2_after_q4_ns   = (q2_rise - q4_fall) * 1e9
 let q2_after_q2p_ns  = (q2_fall - q2p_fall) * 1e9
 let lat2_after_q2p_ns = (lat2_rise - q2p_fall) * 1e9
 let qz_before_q1_ns  = (q1_rise - qz_fall) * 1e9
@@ -62,9 +63,19 @@ echo "no_overlap_2_ns = $&no_overlap_2_ns"
 echo "q3_after_q3p_ns = $&q3_after_q3p_ns"
 echo "q4_after_q3_ns = $&q4_after_q3_ns"
 echo "q4_after_lat1_ns = $&q4_after_lat1_ns"
+echo "q2_after_q4_ns = $&q2_after_q4_ns"
 echo "q2_after_q2p_ns = $&q2_after_q2p_ns"
 echo "lat2_after_q2p_ns = $&lat2_after_q2p_ns"
 echo "qz_before_q1_ns = $&qz_before_q1_ns"
 echo "qz_after_q2_ns = $&qz_after_q2_ns"
+
+* smallest gap between edges that must not cross
+let min_gap_ns = no_overlap_ns
+foreach gap no_overlap_2_ns q3_after_q3p_ns q4_after_q3_ns q4_after_lat1_ns q2_after_q4_ns q2_after_q2p_ns lat2_after_q2p_ns qz_before_q1_ns qz_after_q2_ns
+  if $gap < min_gap_ns
+    let min_gap_ns = $gap
+  end
+end
+echo "min_gap_ns = $&min_gap_ns"
 .endc
 .end

@@ -15,8 +15,8 @@ residue: stage-1 residue at 17 DC levels, each after a full-scale step of opposi
 
 .control
 set num_threads=1
-save d1_1 d1_0 resp resn
+save d1_1 d1_0 resp resn xload.top_p xload.top_n
 run
-wrdata record.txt v(d1_1) v(d1_0) v(resp) v(resn)
+wrdata record.txt v(d1_1) v(d1_0) v(resp) v(resn) v(xload.top_p) v(xload.top_n)
 .endc
 .end

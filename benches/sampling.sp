@@ -3,28 +3,58 @@ sampling: MDAC1 and sub-ADC1 path difference at 43.75 MHz full scale
 * sampling.sp    MDAC1 and sub-ADC1 path difference, 43.75 MHz full scale
 * ------------------------------------------------------------------------------
 
+.include ../spice/stage1_switches.spice
+.include ../spice/comparator.spice
+.include ../spice/bias.spice
+
+.param fin   = 43.75meg
+.param swing = 0.8
+.param delta = 0.01
+
+* Sample j of the sine (conversion 1 + j) lands 4.375 cycles after sample j-1
+.param lv0 = 0
+.param lv1 = {swing*sin(2*3.14159265358979*0.375*1)}
+.param lv2 = {swing*sin(2*3.14159265358979*0.375*2)}
+.param lv3 = {swing*sin(2*3.14159265358979*0.375*3)}
+.param lv4 = {swing*sin(2*3.14159265358979*0.375*4)}
+.param lv5 = {swing*sin(2*3.14159265358979*0.375*5)}
+.param lv6 = {swing*sin(2*3.14159265358979*0.375*6)}
+.param lv7 = {swing*sin(2*3.14159265358979*0.375*7)}
+
 * ------------------------------------------------------------------------------
-* Supplies and references
+* Supplies, references and bias
 * ------------------------------------------------------------------------------
 
 vdda     vdda  0  {vdd}
 vddd     vddd  0  {vdd}
 vcm      vcm   0  0.9
-vcmi     vcmi  0  0.6
 vrefp    vrefp 0  1.3
 vrefn    vrefn 0  0.5
+
+xbias    vcm vcmi ib_opamp ib_c1h ib_c1l ib_c2h ib_c2l vdda 0 bias
+xdopamp  ib_opamp ib_opamp 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9  ad=2.9  ps=20.58 pd=20.58
+xdc2h    ib_c2h   ib_c2h   0 0 sky130_fd_pr__nfet_01v8 w=2  l=1 as=0.58 ad=0.58 ps=4.58  pd=4.58
+xdc2l    ib_c2l   ib_c2l   0 0 sky130_fd_pr__nfet_01v8 w=2  l=1 as=0.58 ad=0.58 ps=4.58  pd=4.58
+.nodeset v(xbias.vbn)=0.75
 
 * ------------------------------------------------------------------------------
 * Input through 50 ohm per side
 * ------------------------------------------------------------------------------
 
-* Conversions 0 and 1 sample +0.6 V and -0.6 V DC for the island calibration,
-* conversions 2 to 9 sample the sine, whose rising zero crossing is at the
-* nominal instant 224.8 ns. 35 cycles in 800 ns, so 8 distinct phases.
-vstep    step  0  pwl(0 0.6 60n 0.6 70n -0.6 140n -0.6 160n 0)
-vwindow  window 0 pwl(0 0 140n 0 160n 1)
-bsrcp    srcp  0  v = 0.9 + 0.5*(v(step) + v(window)*0.8*sin(2*pi*43.75e6*(time - 224.8e-9)))
-bsrcn    srcn  0  v = 0.9 - 0.5*(v(step) + v(window)*0.8*sin(2*pi*43.75e6*(time - 224.8e-9)))
+* Conversion 0 warms up at 0 V. Conversions 1 to 8 sample the sine, whose
+* rising zero crossing is at the nominal instant 124.8 ns. Conversions 9 to 16
+* then hold each sine sample's level as DC, and 17 to 24 the same levels
+* plus delta, so that every path is calibrated at the level it sampled.
+vwindow  window 0  pwl(0 0 40n 0 60n 1 840n 1 860n 0)
+vlevel   level  0  pwl(0 0 860n 0
++  861n {lv0} 960n {lv0} 961n {lv1} 1060n {lv1} 1061n {lv2} 1160n {lv2} 1161n {lv3} 1260n {lv3}
++ 1261n {lv4} 1360n {lv4} 1361n {lv5} 1460n {lv5} 1461n {lv6} 1560n {lv6} 1561n {lv7} 1660n {lv7}
++ 1661n {lv0+delta} 1760n {lv0+delta} 1761n {lv1+delta} 1860n {lv1+delta}
++ 1861n {lv2+delta} 1960n {lv2+delta} 1961n {lv3+delta} 2060n {lv3+delta}
++ 2061n {lv4+delta} 2160n {lv4+delta} 2161n {lv5+delta} 2260n {lv5+delta}
++ 2261n {lv6+delta} 2360n {lv6+delta} 2361n {lv7+delta})
+bsrcp    srcp  0  v = 0.9 + 0.5*(v(level) + v(window)*{swing}*sin(2*pi*{fin}*(time - 124.8e-9)))
+bsrcn    srcn  0  v = 0.9 - 0.5*(v(level) + v(window)*{swing}*sin(2*pi*{fin}*(time - 124.8e-9)))
 rsrcp    srcp  inp  50
 rsrcn    srcn  inn  50
 
@@ -32,22 +62,25 @@ rsrcn    srcn  inn  50
 * Phases, 100 ps edges, buffered by kit cells
 * ------------------------------------------------------------------------------
 
+* LAT1 rises 1.4 ns before Q4 falls, as the phase generator places it
 vq3      q3s   0  pulse(0 {vdd} 0.95n  0.1n 0.1n 24.2n 100n)
 vq3p     q3ps  0  pulse(0 {vdd} 0.95n  0.1n 0.1n 23.7n 100n)
 vq4      q4s   0  pulse(0 {vdd} 25.95n 0.1n 0.1n 24.9n 100n)
+vlat1    lat1s 0  pulse(0 {vdd} 49.55n 0.1n 0.1n 50.3n 100n)
 vq2      q2s   0  pulse(0 {vdd} 50.95n 0.1n 0.1n 48.9n 100n)
 vq1      q1    0  pulse(0 {vdd} 0.95n  0.1n 0.1n 48.9n 100n)
 
-xbq3     q3s  0 0 vddd vddd q3   sky130_fd_sc_hd__buf_4
-xiq3     q3   0 0 vddd vddd q3b  sky130_fd_sc_hd__inv_4
-xbq3pa   q3ps 0 0 vddd vddd q3p  sky130_fd_sc_hd__buf_4
-xbq3pb   q3ps 0 0 vddd vddd q3p  sky130_fd_sc_hd__buf_4
-xbq4     q4s  0 0 vddd vddd q4   sky130_fd_sc_hd__buf_4
-xiq4     q4   0 0 vddd vddd q4b  sky130_fd_sc_hd__inv_4
-xbq2     q2s  0 0 vddd vddd q2   sky130_fd_sc_hd__buf_4
-xiq2     q2   0 0 vddd vddd q2b  sky130_fd_sc_hd__inv_4
-xbe1z    q2s  0 0 vddd vddd e1z  sky130_fd_sc_hd__buf_4
-xie1z    e1z  0 0 vddd vddd e1zb sky130_fd_sc_hd__inv_4
+xbq3     q3s   0 0 vddd vddd q3   sky130_fd_sc_hd__buf_4
+xiq3     q3    0 0 vddd vddd q3b  sky130_fd_sc_hd__inv_4
+xbq3pa   q3ps  0 0 vddd vddd q3p  sky130_fd_sc_hd__buf_4
+xbq3pb   q3ps  0 0 vddd vddd q3p  sky130_fd_sc_hd__buf_4
+xbq4     q4s   0 0 vddd vddd q4   sky130_fd_sc_hd__buf_4
+xiq4     q4    0 0 vddd vddd q4b  sky130_fd_sc_hd__inv_4
+xblat1   lat1s 0 0 vddd vddd lat1 sky130_fd_sc_hd__buf_4
+xbq2     q2s   0 0 vddd vddd q2   sky130_fd_sc_hd__buf_4
+xiq2     q2    0 0 vddd vddd q2b  sky130_fd_sc_hd__inv_4
+xbe1z    q2s   0 0 vddd vddd e1z  sky130_fd_sc_hd__buf_4
+xie1z    e1z   0 0 vddd vddd e1zb sky130_fd_sc_hd__inv_4
 
 * DAC held at D1 = 0
 ve1p     e1p   0  0
@@ -56,51 +89,53 @@ ve1pb    e1pb  0  {vdd}
 ve1mb    e1mb  0  {vdd}
 
 * ------------------------------------------------------------------------------
-* Sampler and its loads
+* Sampler, switch leaf and sub-ADC1 comparators
 * ------------------------------------------------------------------------------
 
-xdut     inp inn outp outn opip opin vcm vcmi vrefp vrefn y1hp y1hn y1lp y1ln
-+        q2 q2b q3 q3b q3p q4 q4b e1p e1pb e1z e1zb e1m e1mb vdda 0  sampler
+xdut     inp inn csp cfp csn cfn ahp alp ahn aln bhp blp bhn bln
++        x1p x1n y1hp y1hn y1lp y1ln vcmi q3 q3b q3p vdda 0  sampler
+xswitch  csp cfp csn cfn ahp alp ahn aln bhp blp bhn bln x1p x1n
++        outp outn opip opin vcm vrefp vrefn q2 q2b q4 q4b
++        e1p e1pb e1z e1zb e1m e1mb vdda 0  stage1_switches
+
+* Preamp inputs crossed as in the front end
+xc1h     y1hn y1hp lat1 d1h d1hb ib_c1h vdda 0 comparator
+xc1l     y1ln y1lp lat1 d1l d1lb ib_c1l vdda 0 comparator
+xl1h     d1h   0 0 vddd vddd nc1 sky130_fd_sc_hd__inv_1
+xl1hb    d1hb  0 0 vddd vddd nc2 sky130_fd_sc_hd__inv_1
+xl1l     d1l   0 0 vddd vddd nc3 sky130_fd_sc_hd__inv_1
+xl1lb    d1lb  0 0 vddd vddd nc4 sky130_fd_sc_hd__inv_1
 
 * Opamp outputs held at VCM
 voutp    outp  0  0.9
 voutn    outn  0  0.9
 
-* Opamp inputs, 50 fF each, returned to VCMI in Q1 as the shared opamp does
-copip    opip  0  50f
-copin    opin  0  50f
+* X1 read-out: 50 fF a side on the opamp inputs, returned to VCMI in Q1
+xcrop    opip  0  sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcron    opin  0  sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xmrstp   opip  q1 vcmi 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xmrstn   opin  q1 vcmi 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
-
-* Preamp gates
-cyhp     y1hp  0  30f
-cyhn     y1hn  0  30f
-cylp     y1lp  0  30f
-cyln     y1ln  0  30f
 
 .option reltol=1e-4 method=gear
 
 .control
 set num_threads=1
-save opin opip y1hp y1hn y1lp y1ln inp inn q3p
-+ xdut.gp xdut.xbootp.t xdut.xbootp.b xdut.xbootp.p xdut.xbootp.d xdut.xbootp.qd
-+ xdut.gn xdut.xbootn.t xdut.xbootn.b xdut.xbootn.p xdut.xbootn.d xdut.xbootn.qd q3 q3b vdda
-tran 0.2n 1000n
+tran 0.2n 2500n
 
 * ------------------------------------------------------------------------------
 * Island readings
 * ------------------------------------------------------------------------------
 
-* Y1 at the end of Q4, X1 (through the Q2 switch) at the end of Q2
+* Y1 just before LAT1 rises, X1 (through the Q2 switch) at the end of Q2
 let dx  = v(opin) - v(opip)
 let dyh = v(y1hp) - v(y1hn)
 let dyl = v(y1lp) - v(y1ln)
-let rx  = vector(10)*0
-let ryh = vector(10)*0
-let ryl = vector(10)*0
-let k = 0
-while k < 10
-  let ty = k*100e-9 + 50.5e-9
+let rx  = vector(25)*0
+let ryh = vector(25)*0
+let ryl = vector(25)*0
+let k = 1
+while k < 25
+  let ty = k*100e-9 + 49.3e-9
   let tx = k*100e-9 + 99.5e-9
   unlet mx myh myl
   meas tran mx  find dx  at=$&tx
@@ -113,30 +148,32 @@ while k < 10
 end
 
 * ------------------------------------------------------------------------------
-* Calibration, fit and difference
+* Sampled values, calibrated at each level
 * ------------------------------------------------------------------------------
 
+* vP = level + (sine reading - DC reading) / local gain of path P
 let idx   = vector(8)
-let theta = 2*pi*4.375*idx
+let theta = 2*pi*0.375*idx
 let applied = 0.8
+let delta   = 0.01
+let level   = applied*sin(theta)
 
-let gx  = (rx[0] - rx[1])/1.2
-let gyh = (ryh[0] - ryh[1])/1.2
-let gyl = (ryl[0] - ryl[1])/1.2
-let vx  = (rx[2,9]  - (rx[0] + rx[1])/2)/gx
-let vyh = (ryh[2,9] - (ryh[0] + ryh[1])/2)/gyh
-let vyl = (ryl[2,9] - (ryl[0] + ryl[1])/2)/gyl
+let gx  = (rx[17,24]  - rx[9,16])/delta
+let gyh = (ryh[17,24] - ryh[9,16])/delta
+let gyl = (ryl[17,24] - ryl[9,16])/delta
+let vx  = level + (rx[1,8]  - rx[9,16])/gx
+let vyh = level + (ryh[1,8] - ryh[9,16])/gyh
+let vyl = level + (ryl[1,8] - ryl[9,16])/gyl
 
 let ax  = sqrt((mean(vx*cos(theta))*2)^2  + (mean(vx*sin(theta))*2)^2)
 let ayh = sqrt((mean(vyh*cos(theta))*2)^2 + (mean(vyh*sin(theta))*2)^2)
 let ayl = sqrt((mean(vyl*cos(theta))*2)^2 + (mean(vyl*sin(theta))*2)^2)
-echo "calibration_gain_mdac = $&gx"
-echo "calibration_gain_subadc_high = $&gyh"
-echo "calibration_gain_subadc_low = $&gyl"
+let gain_low = vecmin(abs(gyh))
 echo "amplitude_applied_v = $&applied"
 echo "amplitude_mdac_v = $&ax"
 echo "amplitude_subadc_high_v = $&ayh"
 echo "amplitude_subadc_low_v = $&ayl"
+echo "subadc_gain_smallest = $&gain_low"
 
 let dh = vecmax(abs(vx - vyh))*1000
 let dl = vecmax(abs(vx - vyl))*1000
@@ -146,7 +183,7 @@ if dl > dh
 end
 
 * A path that does not follow the source gives no figure. Each test passes
-* only on a true comparison, so a NaN from a dead calibration also fails.
+* only on a true comparison, so a NaN from a dead read-out also fails.
 let follows = 0
 if abs(ax/applied - 1) < 0.01
   if abs(ayh/applied - 1) < 0.01
@@ -163,275 +200,7 @@ else
   echo "sampling: a path misses the source amplitude by more than 1%, no path difference"
 end
 
-* ------------------------------------------------------------------------------
-* Bootstrap device voltages
-* ------------------------------------------------------------------------------
-
-* Largest |Vgs|, |Vgd| or |Vds| of any bootstrap device over the whole record
-let vworst = 0
-set vpair = "none"
-let vm = vecmax(abs(v(xdut.xbootp.qd) - v(q3)))
-if vm > vworst
-  let vworst = vm
-  set vpair = "p:qd-q3"
-end
-let vm = vecmax(abs(v(q3) - v(vdda)))
-if vm > vworst
-  let vworst = vm
-  set vpair = "p:q3-vdda"
-end
-let vm = vecmax(abs(v(xdut.xbootp.qd) - v(vdda)))
-if vm > vworst
-  let vworst = vm
-  set vpair = "p:qd-vdda"
-end
-let vm = vecmax(abs(v(xdut.xbootp.qd) - 0))
-if vm > vworst
-  let vworst = vm
-  set vpair = "p:qd-0"
-end
-let vm = vecmax(abs(v(q3) - 0))
-if vm > vworst
-  let vworst = vm
-  set vpair = "p:q3-0"
-end
-let vm = vecmax(abs(v(xdut.xbootp.b) - v(xdut.xbootp.qd)))
-if vm > vworst
-  let vworst = vm
-  set vpair = "p:b-qd"
-end
-let vm = vecmax(abs(v(xdut.xbootp.b) - 0))
-if vm > vworst
-  let vworst = vm
-  set vpair = "p:b-0"
-end
-let vm = vecmax(abs(v(vdda) - v(xdut.gp)))
-if vm > vworst
-  let vworst = vm
-  set vpair = "p:vdda-g"
-end
-let vm = vecmax(abs(v(xdut.gp) - v(xdut.xbootp.t)))
-if vm > vworst
-  let vworst = vm
-  set vpair = "p:g-t"
-end
-let vm = vecmax(abs(v(vdda) - v(xdut.xbootp.t)))
-if vm > vworst
-  let vworst = vm
-  set vpair = "p:vdda-t"
-end
-let vm = vecmax(abs(v(xdut.gp) - v(xdut.xbootp.p)))
-if vm > vworst
-  let vworst = vm
-  set vpair = "p:g-p"
-end
-let vm = vecmax(abs(v(xdut.xbootp.p) - v(xdut.xbootp.t)))
-if vm > vworst
-  let vworst = vm
-  set vpair = "p:p-t"
-end
-let vm = vecmax(abs(v(xdut.xbootp.p) - v(q3)))
-if vm > vworst
-  let vworst = vm
-  set vpair = "p:p-q3"
-end
-let vm = vecmax(abs(v(xdut.xbootp.p) - v(vdda)))
-if vm > vworst
-  let vworst = vm
-  set vpair = "p:p-vdda"
-end
-let vm = vecmax(abs(v(q3) - v(xdut.xbootp.b)))
-if vm > vworst
-  let vworst = vm
-  set vpair = "p:q3-b"
-end
-let vm = vecmax(abs(v(xdut.xbootp.p) - v(xdut.xbootp.b)))
-if vm > vworst
-  let vworst = vm
-  set vpair = "p:p-b"
-end
-let vm = vecmax(abs(v(xdut.xbootp.b) - v(xdut.gp)))
-if vm > vworst
-  let vworst = vm
-  set vpair = "p:b-g"
-end
-let vm = vecmax(abs(v(xdut.gp) - v(inp)))
-if vm > vworst
-  let vworst = vm
-  set vpair = "p:g-in"
-end
-let vm = vecmax(abs(v(xdut.xbootp.b) - v(inp)))
-if vm > vworst
-  let vworst = vm
-  set vpair = "p:b-in"
-end
-let vm = vecmax(abs(v(xdut.xbootp.qd) - v(inp)))
-if vm > vworst
-  let vworst = vm
-  set vpair = "p:qd-in"
-end
-let vm = vecmax(abs(v(q3) - v(inp)))
-if vm > vworst
-  let vworst = vm
-  set vpair = "p:q3-in"
-end
-let vm = vecmax(abs(v(vdda) - v(xdut.xbootp.d)))
-if vm > vworst
-  let vworst = vm
-  set vpair = "p:vdda-d"
-end
-let vm = vecmax(abs(v(xdut.gp) - v(xdut.xbootp.d)))
-if vm > vworst
-  let vworst = vm
-  set vpair = "p:g-d"
-end
-let vm = vecmax(abs(v(xdut.xbootp.d) - v(q3b)))
-if vm > vworst
-  let vworst = vm
-  set vpair = "p:d-q3b"
-end
-let vm = vecmax(abs(v(q3b) - 0))
-if vm > vworst
-  let vworst = vm
-  set vpair = "p:q3b-0"
-end
-let vm = vecmax(abs(v(xdut.xbootp.d) - 0))
-if vm > vworst
-  let vworst = vm
-  set vpair = "p:d-0"
-end
-let vm = vecmax(abs(v(xdut.xbootn.qd) - v(q3)))
-if vm > vworst
-  let vworst = vm
-  set vpair = "n:qd-q3"
-end
-let vm = vecmax(abs(v(q3) - v(vdda)))
-if vm > vworst
-  let vworst = vm
-  set vpair = "n:q3-vdda"
-end
-let vm = vecmax(abs(v(xdut.xbootn.qd) - v(vdda)))
-if vm > vworst
-  let vworst = vm
-  set vpair = "n:qd-vdda"
-end
-let vm = vecmax(abs(v(xdut.xbootn.qd) - 0))
-if vm > vworst
-  let vworst = vm
-  set vpair = "n:qd-0"
-end
-let vm = vecmax(abs(v(q3) - 0))
-if vm > vworst
-  let vworst = vm
-  set vpair = "n:q3-0"
-end
-let vm = vecmax(abs(v(xdut.xbootn.b) - v(xdut.xbootn.qd)))
-if vm > vworst
-  let vworst = vm
-  set vpair = "n:b-qd"
-end
-let vm = vecmax(abs(v(xdut.xbootn.b) - 0))
-if vm > vworst
-  let vworst = vm
-  set vpair = "n:b-0"
-end
-let vm = vecmax(abs(v(vdda) - v(xdut.gn)))
-if vm > vworst
-  let vworst = vm
-  set vpair = "n:vdda-g"
-end
-let vm = vecmax(abs(v(xdut.gn) - v(xdut.xbootn.t)))
-if vm > vworst
-  let vworst = vm
-  set vpair = "n:g-t"
-end
-let vm = vecmax(abs(v(vdda) - v(xdut.xbootn.t)))
-if vm > vworst
-  let vworst = vm
-  set vpair = "n:vdda-t"
-end
-let vm = vecmax(abs(v(xdut.gn) - v(xdut.xbootn.p)))
-if vm > vworst
-  let vworst = vm
-  set vpair = "n:g-p"
-end
-let vm = vecmax(abs(v(xdut.xbootn.p) - v(xdut.xbootn.t)))
-if vm > vworst
-  let vworst = vm
-  set vpair = "n:p-t"
-end
-let vm = vecmax(abs(v(xdut.xbootn.p) - v(q3)))
-if vm > vworst
-  let vworst = vm
-  set vpair = "n:p-q3"
-end
-let vm = vecmax(abs(v(xdut.xbootn.p) - v(vdda)))
-if vm > vworst
-  let vworst = vm
-  set vpair = "n:p-vdda"
-end
-let vm = vecmax(abs(v(q3) - v(xdut.xbootn.b)))
-if vm > vworst
-  let vworst = vm
-  set vpair = "n:q3-b"
-end
-let vm = vecmax(abs(v(xdut.xbootn.p) - v(xdut.xbootn.b)))
-if vm > vworst
-  let vworst = vm
-  set vpair = "n:p-b"
-end
-let vm = vecmax(abs(v(xdut.xbootn.b) - v(xdut.gn)))
-if vm > vworst
-  let vworst = vm
-  set vpair = "n:b-g"
-end
-let vm = vecmax(abs(v(xdut.gn) - v(inn)))
-if vm > vworst
-  let vworst = vm
-  set vpair = "n:g-in"
-end
-let vm = vecmax(abs(v(xdut.xbootn.b) - v(inn)))
-if vm > vworst
-  let vworst = vm
-  set vpair = "n:b-in"
-end
-let vm = vecmax(abs(v(xdut.xbootn.qd) - v(inn)))
-if vm > vworst
-  let vworst = vm
-  set vpair = "n:qd-in"
-end
-let vm = vecmax(abs(v(q3) - v(inn)))
-if vm > vworst
-  let vworst = vm
-  set vpair = "n:q3-in"
-end
-let vm = vecmax(abs(v(vdda) - v(xdut.xbootn.d)))
-if vm > vworst
-  let vworst = vm
-  set vpair = "n:vdda-d"
-end
-let vm = vecmax(abs(v(xdut.gn) - v(xdut.xbootn.d)))
-if vm > vworst
-  let vworst = vm
-  set vpair = "n:g-d"
-end
-let vm = vecmax(abs(v(xdut.xbootn.d) - v(q3b)))
-if vm > vworst
-  let vworst = vm
-  set vpair = "n:d-q3b"
-end
-let vm = vecmax(abs(v(q3b) - 0))
-if vm > vworst
-  let vworst = vm
-  set vpair = "n:q3b-0"
-end
-let vm = vecmax(abs(v(xdut.xbootn.d) - 0))
-if vm > vworst
-  let vworst = vm
-  set vpair = "n:d-0"
-end
-echo "bootstrap_worst_v = $&vworst"
-echo "sampling: worst bootstrap device voltage across $vpair"
-
+set filetype=binary
+write nodes.raw
 .endc
 .end

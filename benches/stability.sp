@@ -3,6 +3,9 @@ stability: opamp loop gain in both amplify configurations
 * stability.sp    Opamp loop gain in both amplify configurations
 * ------------------------------------------------------------------------------
 
+.include ../spice/stage1.spice
+.include nextload.inc
+
 * ------------------------------------------------------------------------------
 * Supplies and bias
 * ------------------------------------------------------------------------------
@@ -12,9 +15,11 @@ vdd_a   vdda_a  0  {vdd}
 vdd_b   vdda_b  0  {vdd}
 vdd_c   vdda_c  0  {vdd}
 vcm     vcm     0  0.9
+vrefp   vrefp   0  1.3
+vrefn   vrefn   0  0.5
 
-* One bias block per opamp copy. The comparator outputs end in their own
-* diodes, and the opamp current is read through a 0 V source.
+* One bias block per opamp copy. Bias outputs with no comparator here end in
+* their own diodes, and the opamp current is read through a 0 V source.
 xbias_a vcm vcmi_a ibs_a a_c1h a_c1l a_c2h a_c2l vdd 0 bias
 xbias_b vcm vcmi_b ibs_b b_c1h b_c1l b_c2h b_c2l vdd 0 bias
 xbias_c vcm vcmi_c ibs_c c_c1h c_c1l c_c2h c_c2l vdd 0 bias
@@ -23,12 +28,8 @@ vib_b   ibs_b ibias_b 0
 vib_c   ibs_c ibias_c 0
 xld_a1  a_c1h a_c1h 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
 xld_a2  a_c1l a_c1l 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xld_a3  a_c2h a_c2h 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xld_a4  a_c2l a_c2l 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
 xld_b1  b_c1h b_c1h 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
 xld_b2  b_c1l b_c1l 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xld_b3  b_c2h b_c2h 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xld_b4  b_c2l b_c2l 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
 xld_c1  c_c1h c_c1h 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
 xld_c2  c_c1l c_c1l 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
 xld_c3  c_c2h c_c2h 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
@@ -86,61 +87,25 @@ va_pn   a_drvn a_outn dc 0 ac 0
 ia_pp   0 a_drvp dc 0 ac 0
 ia_pn   0 a_drvn dc 0 ac 0
 
-* summing-node switches, on in Q2
-xa_sin_p  a_inp vdd a_xp 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xa_sin_n  a_inn vdd a_xn 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-ca_wxp    a_xp 0 30f
-ca_wxn    a_xn 0 30f
+* Stage 1 amplifies with D1 = 0 and Q4 closed, stage 2 samples residue 1 and
+* sub-ADC2 tracks it, and the next stage is off. The phases are static levels.
+xa_s1   vcm vcm a_outp a_outn a_inp a_inn vcm vcmi_a vrefp vrefn a_y1hp a_y1hn a_y1lp a_y1ln
++       vdd 0 0 vdd 0 vdd 0 0 vdd vdd 0 0 vdd vdd 0 stage1
+xa_s2   a_outp a_outn a_inp a_inn vcm vcmi_a vrefp vrefn a_y2hp a_y2hn a_y2lp a_y2ln
++       0 vdd 0 vdd 0 vdd 0 0 vdd 0 vdd 0 vdd vdd 0 mdac
+xa_c2h  a_y2hp a_y2hn 0 a_d2h a_d2hb a_c2h vdd 0 comparator
+xa_c2l  a_y2lp a_y2ln 0 a_d2l a_d2lb a_c2l vdd 0 comparator
+xa_ns   a_outp a_outn 0 0 vcm vdd 0 nextload
 
-* feedback capacitors through their output gates, OUTP onto the INN node
-xa_fgp_n  a_outp vdd a_fn 0   sky130_fd_pr__nfet_01v8_lvt w=8  l=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xa_fgp_p  a_outp 0   a_fn vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 as=4.64 ad=4.64 ps=32.58 pd=32.58
-xa_fgn_n  a_outn vdd a_fp 0   sky130_fd_pr__nfet_01v8_lvt w=8  l=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xa_fgn_p  a_outn 0   a_fp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 as=4.64 ad=4.64 ps=32.58 pd=32.58
-xa_cf_n   a_fn a_xn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xa_cf_p   a_fp a_xp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-
-* sampling capacitors on the DAC level (VCM)
-xa_cs_n   a_xn a_dn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xa_cs_p   a_xp a_dp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xa_dgn_n  a_dn vdd vcm 0   sky130_fd_pr__nfet_01v8_lvt w=8  l=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xa_dgn_p  a_dn 0   vcm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 as=4.64 ad=4.64 ps=32.58 pd=32.58
-xa_dgp_n  a_dp vdd vcm 0   sky130_fd_pr__nfet_01v8_lvt w=8  l=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xa_dgp_p  a_dp 0   vcm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 as=4.64 ad=4.64 ps=32.58 pd=32.58
-
-* stage-2 sampling load, 0.7 pF on a bottom plate at VCMI
-xa_s2p_n  a_outp vdd a_s2p 0   sky130_fd_pr__nfet_01v8_lvt w=8  l=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xa_s2p_p  a_outp 0   a_s2p vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 as=4.64 ad=4.64 ps=32.58 pd=32.58
-xa_s2n_n  a_outn vdd a_s2n 0   sky130_fd_pr__nfet_01v8_lvt w=8  l=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xa_s2n_p  a_outn 0   a_s2n vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 as=4.64 ad=4.64 ps=32.58 pd=32.58
-xa_c2p    a_s2p a_b2p sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7
-xa_c2n    a_s2n a_b2n sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7
-xa_b2p    a_b2p vdd vcmi_a 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xa_b2n    a_b2n vdd vcmi_a 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-
-* sub-ADC2 inputs, two per side, 100 fF onto about 60 fF of preamp gate
-* The 1 Gohm resistors stand in for the Y2 reset level, which is not part of
-* the loop, and set a DC point for the operating point.
-xa_y1p_n  a_outp vdd a_t1p 0   sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xa_y1p_p  a_outp 0   a_t1p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xa_y2p_n  a_outp vdd a_t2p 0   sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xa_y2p_p  a_outp 0   a_t2p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xa_y1n_n  a_outn vdd a_t1n 0   sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xa_y1n_p  a_outn 0   a_t1n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xa_y2n_n  a_outn vdd a_t2n 0   sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xa_y2n_p  a_outn 0   a_t2n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xa_ca1p   a_t1p a_y1p sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xa_ca2p   a_t2p a_y2p sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xa_ca1n   a_t1n a_y1n sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xa_ca2n   a_t2n a_y2n sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xa_cg1p   a_y1p 0 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
-xa_cg2p   a_y2p 0 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
-xa_cg1n   a_y1n 0 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
-xa_cg2n   a_y2n 0 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
-ra_y1p    a_y1p vcmi_a 1g
-ra_y2p    a_y2p vcmi_a 1g
-ra_y1n    a_y1n vcmi_a 1g
-ra_y2n    a_y2n vcmi_a 1g
+* The islands off the loop get a DC path for the operating point
+ra_y1hp a_y1hp vcmi_a 1g
+ra_y1hn a_y1hn vcmi_a 1g
+ra_y1lp a_y1lp vcmi_a 1g
+ra_y1ln a_y1ln vcmi_a 1g
+ra_y2hp a_y2hp vcmi_a 1g
+ra_y2hn a_y2hn vcmi_a 1g
+ra_y2lp a_y2lp vcmi_a 1g
+ra_y2ln a_y2ln vcmi_a 1g
 
 * output wire load estimate
 ca_wop    a_outp 0 50f
@@ -158,33 +123,22 @@ vb_pn   b_drvn b_outn dc 0 ac 0
 ib_pp   0 b_drvp dc 0 ac 0
 ib_pn   0 b_drvn dc 0 ac 0
 
-* summing-node switches, on in Q1
-xb_sin_p  b_inp vdd b_xp 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xb_sin_n  b_inn vdd b_xn 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-cb_wxp    b_xp 0 30f
-cb_wxn    b_xn 0 30f
+* Stage 2 amplifies with D2 = 0 into the next stage, stage 1 holds its
+* sample with the amplify and Cf switches open.
+xb_s2   b_outp b_outn b_inp b_inn vcm vcmi_b vrefp vrefn b_y2hp b_y2hn b_y2lp b_y2ln
++       vdd 0 vdd 0 vdd 0 0 0 vdd vdd 0 0 vdd vdd 0 mdac
+xb_c2h  b_y2hp b_y2hn 0 b_d2h b_d2hb b_c2h vdd 0 comparator
+xb_c2l  b_y2lp b_y2ln 0 b_d2l b_d2lb b_c2l vdd 0 comparator
+xb_s1   vcm vcm b_outp b_outn b_inp b_inn vcm vcmi_b vrefp vrefn b_y1hp b_y1hn b_y1lp b_y1ln
++       0 vdd 0 vdd 0 vdd 0 0 vdd 0 vdd 0 vdd vdd 0 stage1
+xb_ns   b_outp b_outn vdd vdd vcm vdd 0 nextload
 
-* feedback capacitors, hard-wired, OUTP onto the INN node
-xb_cf_n   b_outp b_xn sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
-xb_cf_p   b_outn b_xp sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
-
-* sampling capacitors on the DAC level (VCM)
-xb_cs_n   b_xn b_dn sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
-xb_cs_p   b_xp b_dp sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
-xb_dgn_n  b_dn vdd vcm 0   sky130_fd_pr__nfet_01v8_lvt w=8  l=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xb_dgn_p  b_dn 0   vcm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 as=4.64 ad=4.64 ps=32.58 pd=32.58
-xb_dgp_n  b_dp vdd vcm 0   sky130_fd_pr__nfet_01v8_lvt w=8  l=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xb_dgp_p  b_dp 0   vcm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 as=4.64 ad=4.64 ps=32.58 pd=32.58
-
-* next-stage sampling load, 0.5 pF through its switch
-xb_nsp_n  b_outp vdd b_nsp 0   sky130_fd_pr__nfet_01v8_lvt w=8  l=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xb_nsp_p  b_outp 0   b_nsp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 as=4.64 ad=4.64 ps=32.58 pd=32.58
-xb_nsn_n  b_outn vdd b_nsn 0   sky130_fd_pr__nfet_01v8_lvt w=8  l=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xb_nsn_p  b_outn 0   b_nsn vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 as=4.64 ad=4.64 ps=32.58 pd=32.58
-xb_cnp    b_nsp b_bnp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xb_cnn    b_nsn b_bnn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xb_bnp    b_bnp vdd vcmi_b 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xb_bnn    b_bnn vdd vcmi_b 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+rb_x1p  xb_s1.x1p vcmi_b 1g
+rb_x1n  xb_s1.x1n vcmi_b 1g
+rb_y1hp b_y1hp vcmi_b 1g
+rb_y1hn b_y1hn vcmi_b 1g
+rb_y1lp b_y1lp vcmi_b 1g
+rb_y1ln b_y1ln vcmi_b 1g
 
 * output wire load estimate
 cb_wop    b_outp 0 50f
@@ -240,11 +194,11 @@ eh_bxp  h_bxp h0_bxp vol='0.48*(v(b_outn) - v(o_bon))'
 eh_bxn  h_bxn h0_bxn vol='0.48*(v(b_outp) - v(o_bop))'
 eh_bcm  h_bcm h0_bcm vol='0.5*(v(b_outp) + v(b_outn) - v(o_bop) - v(o_bon))'
 eh_ccm  h_ccm h0_acm vol='0.5*(v(c_outp) + v(c_outn) - v(o_aop) - v(o_aon))'
-rh_axp  a_xp    h_axp 1e18
-rh_axn  a_xn    h_axn 1e18
+rh_axp  a_inp    h_axp 1e18
+rh_axn  a_inn    h_axn 1e18
 rh_acm  xa.cmfb h_acm 1e18
-rh_bxp  b_xp    h_bxp 1e18
-rh_bxn  b_xn    h_bxn 1e18
+rh_bxp  b_inp    h_bxp 1e18
+rh_bxn  b_inn    h_bxn 1e18
 rh_bcm  xb.cmfb h_bcm 1e18
 rh_ccm  xc.cmfb h_ccm 1e18
 
@@ -263,13 +217,13 @@ set found = 1
 
 * Copy a is read at the end of Q2, copy b at the end of Q1, and again one
 * period earlier to show that the nodes have stopped moving.
-save a_xp a_xn xa.cmfb b_xp b_xn xb.cmfb a_outp a_outn b_outp b_outn
+save a_inp a_inn xa.cmfb b_inp b_inn xb.cmfb a_outp a_outn b_outp b_outn
 tran 0.2n 800n
-foreach node a_xp a_xn a_outp a_outn
+foreach node a_inp a_inn a_outp a_outn
   meas tran end_{$node} find v($node) at=799n
   meas tran prev_{$node} find v($node) at=699n
 end
-foreach node b_xp b_xn b_outp b_outn
+foreach node b_inp b_inn b_outp b_outn
   meas tran end_{$node} find v($node) at=749n
   meas tran prev_{$node} find v($node) at=649n
 end
@@ -278,7 +232,7 @@ meas tran prev_a_cmfb find v(xa.cmfb) at=699n
 meas tran end_b_cmfb find v(xb.cmfb) at=749n
 meas tran prev_b_cmfb find v(xb.cmfb) at=649n
 let drift = 0
-foreach node a_xp a_xn a_cmfb b_xp b_xn b_cmfb
+foreach node a_inp a_inn a_cmfb b_inp b_inn b_cmfb
   let step = abs(end_{$node} - prev_{$node})
   if step > drift
     let drift = step
@@ -301,11 +255,11 @@ end
 * Operating point with the held nodes
 * ------------------------------------------------------------------------------
 
-alter vh_axp dc = $&end_a_xp
-alter vh_axn dc = $&end_a_xn
+alter vh_axp dc = $&end_a_inp
+alter vh_axn dc = $&end_a_inn
 alter vh_acm dc = $&end_a_cmfb
-alter vh_bxp dc = $&end_b_xp
-alter vh_bxn dc = $&end_b_xn
+alter vh_bxp dc = $&end_b_inp
+alter vh_bxn dc = $&end_b_inn
 alter vh_bcm dc = $&end_b_cmfb
 alter vo_aop dc = $&end_a_outp
 alter vo_aon dc = $&end_a_outn
@@ -325,10 +279,10 @@ let worst = 0
 echo "node        transient   operating point"
 let op_a_cmfb = v(xa.cmfb)
 let op_b_cmfb = v(xb.cmfb)
-foreach node a_xp a_xn b_xp b_xn
+foreach node a_inp a_inn b_inp b_inn
   let op_{$node} = v($node)
 end
-foreach node a_xp a_xn a_cmfb b_xp b_xn b_cmfb
+foreach node a_inp a_inn a_cmfb b_inp b_inn b_cmfb
   let opv = op_{$node}
   let trv = tran1.end_{$node}
   let off = abs(opv - trv)

@@ -24,7 +24,7 @@ meas tran idda avg i(vdda) from=310n to=2710n
 meas tran iddd avg i(vddd) from=310n to=2710n
 let supply_ma = -(idda + iddd) * 1000
 echo "supply_ma = $&supply_ma"
-wrdata record.txt v(d1_1) v(d1_0) v(d2_1) v(d2_0) v(resp) v(resn)
+wrdata record.txt v(d1_1) v(d1_0) v(d2_1) v(d2_0) v(resp) v(resn) v(xload.top_p) v(xload.top_n)
 set filetype=binary
 write nodes.raw
 .endc

@@ -18,7 +18,7 @@ module control (
     wire rst_n, divide, divide_n;
     wire ck_late, ck_late_n;
     wire q1_raw, q1_tail, q1_int, q1_back, q2_raw, q2_tail, q2_int, q2_back;
-    wire q3p_raw, q3_int, q3p_int, q4_int, q2p_int, lat2_int;
+    wire q3p_raw, q3_int, q3p_int, q4_int, q2p_int, lat2_early, lat2_int;
     wire gap_after_q1, gap_after_q2, gap_int;
     wire [3:0] chain_ck;
     wire [2:0] chain_q1, chain_q2;
@@ -95,8 +95,11 @@ module control (
     sky130_fd_sc_hd__nor2_2  u_lat1     (.A(divide), .B(RST), .Y(LAT1));
     // LAT2 ends at the CK fall inside Q1, while Y2 is still held by its reset
     // switch, because the latch reset kicks the preamp. D2 stays in the
-    // comparator's SR stage through Q1.
-    sky130_fd_sc_hd__inv_1   u_lat2_int (.A(q2p_int), .Y(lat2_int));
+    // comparator's SR stage through Q1. One delay buffer holds LAT2 at least
+    // 0.2 ns behind the Q2P fall at the fastest crossing, where two gates
+    // alone left 45 ps.
+    sky130_fd_sc_hd__inv_1   u_lat2_int (.A(q2p_int), .Y(lat2_early));
+    sky130_fd_sc_hd__clkdlybuf4s50_1 u_lat2_late (.A(lat2_early), .X(lat2_int));
     sky130_fd_sc_hd__and2_2  u_lat2     (.A(lat2_int), .B(CK), .X(LAT2));
 
     // ---------------------------------------------------------------------

@@ -17,8 +17,8 @@ xcontrol CK RESETB d1h d1hb d1l d1lb d2h d2hb d2l d2lb
 * ------------------------------------------------------------------------------
 * Stage 1, stage 2 and the shared opamp
 * ------------------------------------------------------------------------------
-xsampler INP INN RESP RESN opip opin VCM VCMI VREFP VREFN y1hp y1hn y1lp y1ln
-+ q2 q2b q3 q3b q3p q4 q4b e1p e1pb e1z e1zb e1m e1mb VDDA VSS sampler
+xstage1  INP INN RESP RESN opip opin VCM VCMI VREFP VREFN y1hp y1hn y1lp y1ln
++ q2 q2b q3 q3b q3p q4 q4b e1p e1pb e1z e1zb e1m e1mb VDDA VSS stage1
 
 xmdac    RESP RESN opip opin VCM VCMI VREFP VREFN y2hp y2hn y2lp y2ln
 + Q1 q1b Q1P q2 q2b q2p qz e2p e2pb e2z e2zb e2m e2mb VDDA VSS mdac

@@ -13,9 +13,8 @@
 * matched separately, because Rin and Rbp track differently over corners.
 * Wire resistance is not in the netlist and is counted in the arithmetic only.
 
-.subckt sampler INP INN OUTP OUTN OPIP OPIN VCM VCMI VREFP VREFN
-+ Y1HP Y1HN Y1LP Y1LN Q2 Q2B Q3 Q3B Q3P Q4 Q4B
-+ E1P E1PB E1Z E1ZB E1M E1MB VDDA VSS
+.subckt sampler INP INN CSP CFP CSN CFN AHP ALP AHN ALN BHP BLP BHN BLN
++ X1P X1N Y1HP Y1HN Y1LP Y1LN VCMI Q3 Q3B Q3P VDDA VSS
 
 * ------------------------------------------------------------------------------
 * Boosted gate lines
@@ -25,14 +24,28 @@ xbootp   INP  GP   Q3   Q3B  VDDA VSS  bootstrap
 xbootn   INN  GN   Q3   Q3B  VDDA VSS  bootstrap
 
 * ------------------------------------------------------------------------------
-* MDAC1 capacitors, 0.5 pF each (15.6 um square)
+* MDAC1 capacitors, 0.5 pF each (four 7.74 um units)
 * ------------------------------------------------------------------------------
 
-* capm plate (c0) on the summing node X1, met3 plate on the driven input plate
-xcsp     X1P  CSP  sky130_fd_pr__cap_mim_m3_1  w=15.6 l=15.6
-xcfp     X1P  CFP  sky130_fd_pr__cap_mim_m3_1  w=15.6 l=15.6
-xcsn     X1N  CSN  sky130_fd_pr__cap_mim_m3_1  w=15.6 l=15.6
-xcfn     X1N  CFN  sky130_fd_pr__cap_mim_m3_1  w=15.6 l=15.6
+* capm plate (c0) on the summing node X1, met3 plate on the driven input plate.
+* Four units of 7.74 um give 499.6 fF at tt (2.0 fF/um^2 and 0.19 fF/um on the
+* 7.715 um drawn-and-biased side), the unit of the interleaved layout column.
+xcsp0    X1P  CSP  sky130_fd_pr__cap_mim_m3_1  w=7.74 l=7.74
+xcsp1    X1P  CSP  sky130_fd_pr__cap_mim_m3_1  w=7.74 l=7.74
+xcsp2    X1P  CSP  sky130_fd_pr__cap_mim_m3_1  w=7.74 l=7.74
+xcsp3    X1P  CSP  sky130_fd_pr__cap_mim_m3_1  w=7.74 l=7.74
+xcfp0    X1P  CFP  sky130_fd_pr__cap_mim_m3_1  w=7.74 l=7.74
+xcfp1    X1P  CFP  sky130_fd_pr__cap_mim_m3_1  w=7.74 l=7.74
+xcfp2    X1P  CFP  sky130_fd_pr__cap_mim_m3_1  w=7.74 l=7.74
+xcfp3    X1P  CFP  sky130_fd_pr__cap_mim_m3_1  w=7.74 l=7.74
+xcsn0    X1N  CSN  sky130_fd_pr__cap_mim_m3_1  w=7.74 l=7.74
+xcsn1    X1N  CSN  sky130_fd_pr__cap_mim_m3_1  w=7.74 l=7.74
+xcsn2    X1N  CSN  sky130_fd_pr__cap_mim_m3_1  w=7.74 l=7.74
+xcsn3    X1N  CSN  sky130_fd_pr__cap_mim_m3_1  w=7.74 l=7.74
+xcfn0    X1N  CFN  sky130_fd_pr__cap_mim_m3_1  w=7.74 l=7.74
+xcfn1    X1N  CFN  sky130_fd_pr__cap_mim_m3_1  w=7.74 l=7.74
+xcfn2    X1N  CFN  sky130_fd_pr__cap_mim_m3_1  w=7.74 l=7.74
+xcfn3    X1N  CFN  sky130_fd_pr__cap_mim_m3_1  w=7.74 l=7.74
 
 * ------------------------------------------------------------------------------
 * Sub-ADC1 capacitors, C1a 4 x 25 fF and C1b 25 fF (3.39 um units)
@@ -99,87 +112,5 @@ xmbphp   Y1HP Q3P  VCMI VSS  sky130_fd_pr__nfet_01v8  w=24  l=0.15 as=6.96 ad=6.
 xmbplp   Y1LP Q3P  VCMI VSS  sky130_fd_pr__nfet_01v8  w=24  l=0.15 as=6.96 ad=6.96 ps=48.58 pd=48.58
 xmbphn   Y1HN Q3P  VCMI VSS  sky130_fd_pr__nfet_01v8  w=24  l=0.15 as=6.96 ad=6.96 ps=48.58 pd=48.58
 xmbpln   Y1LN Q3P  VCMI VSS  sky130_fd_pr__nfet_01v8  w=24  l=0.15 as=6.96 ad=6.96 ps=48.58 pd=48.58
-
-* ------------------------------------------------------------------------------
-* Amplify: X1 to the opamp, Cf to the output
-* ------------------------------------------------------------------------------
-
-* X1P to OPIN and X1N to OPIP for negative feedback. W=20: 145 ohm at ss_cold.
-xmopp    X1P  Q2   OPIN VSS  sky130_fd_pr__nfet_01v8  w=20 l=0.15 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xmopn    X1N  Q2   OPIP VSS  sky130_fd_pr__nfet_01v8  w=20 l=0.15 as=5.8 ad=5.8 ps=40.58 pd=40.58
-* Cf output gate, low-Vt W=40+40: 300 ohm at ss_cold keeps its pole near 1 GHz
-xmcfpn   CFP  Q2   OUTP VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.35 as=11.6 ad=11.6 ps=80.58 pd=80.58
-xmcfpp   CFP  Q2B  OUTP VDDA sky130_fd_pr__pfet_01v8_lvt  w=40 l=0.35 as=11.6 ad=11.6 ps=80.58 pd=80.58
-xmcfnn   CFN  Q2   OUTN VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.35 as=11.6 ad=11.6 ps=80.58 pd=80.58
-xmcfnp   CFN  Q2B  OUTN VDDA sky130_fd_pr__pfet_01v8_lvt  w=40 l=0.35 as=11.6 ad=11.6 ps=80.58 pd=80.58
-
-* ------------------------------------------------------------------------------
-* MDAC1 reference switches on the Cs plates
-* ------------------------------------------------------------------------------
-
-* Each about 600 ohm at ss_cold, 0.3 ns into 0.5 pF, settled well inside Q2
-* PMOS W=16 (10k/16), NMOS W=3 (1.8k/3), low-Vt gate W=16+16 (11.9k/16 = 740 ohm).
-xmdpp    CSP  E1PB VREFP VDDA sky130_fd_pr__pfet_01v8      w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58
-xmdmp    CSP  E1M  VREFN VSS  sky130_fd_pr__nfet_01v8      w=3  l=0.15 as=0.87 ad=0.87 ps=6.58  pd=6.58
-xmdzpn   CSP  E1Z  VCM   VSS  sky130_fd_pr__nfet_01v8_lvt  w=16 l=0.35 as=4.64 ad=4.64 ps=32.58 pd=32.58
-xmdzpp   CSP  E1ZB VCM   VDDA sky130_fd_pr__pfet_01v8_lvt  w=16 l=0.35 as=4.64 ad=4.64 ps=32.58 pd=32.58
-xmdpn    CSN  E1P  VREFN VSS  sky130_fd_pr__nfet_01v8      w=3  l=0.15 as=0.87 ad=0.87 ps=6.58  pd=6.58
-xmdmn    CSN  E1MB VREFP VDDA sky130_fd_pr__pfet_01v8      w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58
-xmdznn   CSN  E1Z  VCM   VSS  sky130_fd_pr__nfet_01v8_lvt  w=16 l=0.35 as=4.64 ad=4.64 ps=32.58 pd=32.58
-xmdznp   CSN  E1ZB VCM   VDDA sky130_fd_pr__pfet_01v8_lvt  w=16 l=0.35 as=4.64 ad=4.64 ps=32.58 pd=32.58
-
-* ------------------------------------------------------------------------------
-* Sub-ADC1 Q4 switches
-* ------------------------------------------------------------------------------
-
-* C1a plate to VCM, low-Vt W=2+2: 6 kohm into the C1a series load, 0.4 ns
-xmahpn   AHP  Q4   VCM   VSS  sky130_fd_pr__nfet_01v8_lvt  w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmahpp   AHP  Q4B  VCM   VDDA sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmalpn   ALP  Q4   VCM   VSS  sky130_fd_pr__nfet_01v8_lvt  w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmalpp   ALP  Q4B  VCM   VDDA sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmahnn   AHN  Q4   VCM   VSS  sky130_fd_pr__nfet_01v8_lvt  w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmahnp   AHN  Q4B  VCM   VDDA sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmalnn   ALN  Q4   VCM   VSS  sky130_fd_pr__nfet_01v8_lvt  w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmalnp   ALN  Q4B  VCM   VDDA sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
-
-* C1b plate at VCM outside Q4, low-Vt W=4+4: 3 kohm, part of the Y1 island in track
-xmbhpn   BHP  Q4B  VCM   VSS  sky130_fd_pr__nfet_01v8_lvt  w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xmbhpp   BHP  Q4   VCM   VDDA sky130_fd_pr__pfet_01v8_lvt  w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xmblpn   BLP  Q4B  VCM   VSS  sky130_fd_pr__nfet_01v8_lvt  w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xmblpp   BLP  Q4   VCM   VDDA sky130_fd_pr__pfet_01v8_lvt  w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xmbhnn   BHN  Q4B  VCM   VSS  sky130_fd_pr__nfet_01v8_lvt  w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xmbhnp   BHN  Q4   VCM   VDDA sky130_fd_pr__pfet_01v8_lvt  w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xmblnn   BLN  Q4B  VCM   VSS  sky130_fd_pr__nfet_01v8_lvt  w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xmblnp   BLN  Q4   VCM   VDDA sky130_fd_pr__pfet_01v8_lvt  w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
-
-* C1b plate to the reference in Q4: +Vref/4 takes VREFP on the INP island,
-* -Vref/4 takes VREFN. PMOS W=2 (5 kohm) and NMOS W=1 (1.8 kohm) into 25 fF.
-xmrhp    BHP  Q4B  VREFP VDDA sky130_fd_pr__pfet_01v8  w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmrlp    BLP  Q4   VREFN VSS  sky130_fd_pr__nfet_01v8  w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xmrhn    BHN  Q4   VREFN VSS  sky130_fd_pr__nfet_01v8  w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xmrln    BLN  Q4B  VREFP VDDA sky130_fd_pr__pfet_01v8  w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-
-cwinp    INP  VSS  20f   $ wire load estimate
-cwinn    INN  VSS  20f   $ wire load estimate
-cwgp     GP   VSS  15f   $ wire load estimate
-cwgn     GN   VSS  15f   $ wire load estimate
-cwcsp    CSP  VSS  10f   $ wire load estimate
-cwcfp    CFP  VSS  10f   $ wire load estimate
-cwcsn    CSN  VSS  10f   $ wire load estimate
-cwcfn    CFN  VSS  10f   $ wire load estimate
-cwahp    AHP  VSS  5f    $ wire load estimate
-cwalp    ALP  VSS  5f    $ wire load estimate
-cwahn    AHN  VSS  5f    $ wire load estimate
-cwaln    ALN  VSS  5f    $ wire load estimate
-cwx1p    X1P  VSS  10f   $ wire load estimate
-cwx1n    X1N  VSS  10f   $ wire load estimate
-cwyhp    Y1HP VSS  5f    $ wire load estimate
-cwylp    Y1LP VSS  5f    $ wire load estimate
-cwyhn    Y1HN VSS  5f    $ wire load estimate
-cwyln    Y1LN VSS  5f    $ wire load estimate
 
 .ends sampler

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from arete import reconstruct, residue, sine, stress, waves, worst
+from arete import reconstruct, residue, sine, stress, tables, waves, worst
 
 CASES = Path(__file__).parent / "cases"
 FREQUENCY = 42.917e6
@@ -122,6 +122,28 @@ def test_code_ten_is_refused():
         reconstruct.code_value([1, 0], [0, 0])
 
 
+def write_record(path, lag):
+    """wrdata table of a front end whose codes sit at 0 and whose next-stage
+    top plates trail RESP/RESN by `lag` volts."""
+    time = np.linspace(0, 600e-9, 6001)
+    resp = 0.9 + 0.1 * np.sin(2 * np.pi * 3e6 * time)
+    resn = 1.8 - resp
+    columns = [np.zeros_like(time), np.full_like(time, 1.8)] * 2 + [resp, resn, resp - lag, resn + lag]
+    np.savetxt(path, np.column_stack([value for column in columns for value in (time, column)]))
+
+
+@pytest.mark.parametrize("lag, connected", [(0.4e-3, True), (2e-3, False), (-2e-3, False)])
+def test_record_needs_connected_load(tmp_path, lag, connected):
+    path = tmp_path / "record.txt"
+    write_record(path, lag)
+    if connected:
+        *_, follow = reconstruct.read_record(path, 110e-9, 4, 1.8)
+        assert follow == pytest.approx(abs(lag), rel=1e-6)
+    else:
+        with pytest.raises(reconstruct.RecordError):
+            reconstruct.read_record(path, 110e-9, 4, 1.8)
+
+
 # ------------------------------------------------------------------------------
 # Device voltages
 # ------------------------------------------------------------------------------
@@ -186,3 +208,32 @@ x2 n1 0 0 n2 n2 n3 sky130_fd_sc_hd__inv_1
     subcircuits, top = stress.parse(netlist)
     tags = {name: cell for name, _, cell in stress.devices(subcircuits, top)}
     assert tags == {"x1.xm1": "", "x1.xm2": "", "x2.x0": "sky130_fd_sc_hd__inv_1"}
+
+
+# ------------------------------------------------------------------------------
+# Datasheet tables
+# ------------------------------------------------------------------------------
+
+VALUES = """row,where,value,unit,netlist
+phase_gaps,ff_hot_1v71,0.2513,ns,schematic
+phase_gaps,sf_typ,0.31,ns,schematic
+startup,sf_typ,0.4,us,schematic
+"""
+
+
+def test_table_places_each_value_under_its_corner(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(VALUES)
+    table = tables.rst_table(tables.read_values(path), "Crossings", "make crossings").splitlines()
+    startup = next(line for line in table if line.startswith("startup"))
+    assert startup.split() == ["startup", "us", "not", "run", "0.4"]
+    gaps = next(line for line in table if line.startswith("phase_gaps"))
+    assert gaps.split() == ["phase_gaps", "ns", "0.2513", "0.31"]
+
+
+@pytest.mark.parametrize("text", ["", "row,where,value,unit,netlist\nphase_gaps,tt,fast,ns,schematic\n"])
+def test_table_refuses_empty_or_garbled_values(tmp_path, text):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(tables.TableError):
+        tables.read_values(path)
