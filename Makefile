@@ -9,7 +9,7 @@ KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 CORNERS  := tt,ss_cold,ff_hot
 CROSSINGS := ss_hot_1v71,ss_cold_1v89,ff_hot_1v71,ff_cold_1v89,sf_typ,fs_typ,ss_cold_rc_low,ff_hot_rc_high
 
-.PHONY: all deps typ corners crossings mismatch test unit netlist check-netlist signoff plots clean
+.PHONY: all deps typ corners crossings mismatch sweep-bottom-plate test unit netlist check-netlist signoff plots clean
 
 all: test
 
@@ -54,6 +54,25 @@ crossings: deps
 	$(PYTHON) -m arete.tables build/crossings/spec/values.csv --source "make crossings" \
 	    --title "Rows at the crossings of the specification's ranges" > doc/crossings.rst
 
+# The Y1 bottom-plate switches at their width and 20% either side; the null of
+# the path difference must lie inside the range. Junction areas follow W.
+WIDTHS := 19.2 24 28.8
+
+sweep-bottom-plate: deps
+	mkdir -p build/sweep
+	echo "row,where,value,unit,netlist" > build/sweep/values.csv
+	for width in $(WIDTHS); do \
+	    awk -v w=$$width '/^xmbp(h|l)(p|n) / {$$7 = "w=" w; $$9 = "as=" 0.29 * w; $$10 = "ad=" 0.29 * w; \
+	        $$11 = "ps=" 2 * w + 0.58; $$12 = "pd=" 2 * w + 0.58} {print}' spice/sampler.spice \
+	        > build/sweep/sampler_w$$width.spice; \
+	    signoff sim benches/sweep.toml sampling --corner $(CORNERS) -D width=$$width \
+	        --out build/sweep/w$$width; \
+	    tail -n +2 build/sweep/w$$width/spec/values.csv \
+	        | sed "s/^\([^,]*\),\([^,]*\),/\1,W=$$width \2,/" >> build/sweep/values.csv; \
+	done; \
+	$(PYTHON) -m arete.tables build/sweep/values.csv --source "make sweep-bottom-plate" \
+	    --title "Path difference against the Y1 bottom-plate width (um)" > doc/sweep_bottom_plate.rst
+
 mismatch: deps
 	signoff sim benches/mismatch.toml sampling capratio --corner tt --samples 10 --out build/mismatch; \
 	$(PYTHON) -m arete.tables build/mismatch/spec/values.csv --source "make mismatch" \
@@ -86,3 +105,39 @@ plots: deps
 	signoff sim $(CONFIG) typ residue --corner tt --out build/plots
 	$(PYTHON) -m arete.plots --typ build/plots/spec/typ/tt/record.txt \
 	    --residue build/plots/spec/residue/tt/record.txt --out doc
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_LYP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+.PHONY: layout extract layout-png caps
+
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sampler.tcl < /dev/null
+
+extract: layout
+	signoff extract signoff/sampler.toml sampler
+
+layout-png: layout
+	$(PYTHON_EXE) -c "import klayout.lay as lay; view = lay.LayoutView(); \
+	    view.load_layout('build/gds/sampler.gds'); view.load_layer_props('$(KLAYOUT_LYP)'); \
+	    view.max_hier(); view.zoom_fit(); view.save_image('doc/sampler_layout.png', 700, 900)"
+
+# Cs and Cf of each side: the kit's tt MIM value of the drawn units plus the
+# extracted wiring capacitance between X1 and the plate net
+caps: extract
+	@awk '/cap_mim_m3_1/ { for (i = 4; i <= NF; i++) { split($$i, kv, "="); p[kv[1]] = kv[2] } \
+	        a = $$2; b = $$3; sub(/__.*/, "", a); sub(/__.*/, "", b); \
+	        w = p["w"] - 0.025; l = p["l"] - 0.025; mim[a " " b] += 2.0*w*l + 0.19*2*(w + l) } \
+	    /^C/ { a = $$2; b = $$3; sub(/__.*/, "", a); sub(/__.*/, "", b); \
+	        wire[a " " b] += $$4*1e15; wire[b " " a] += $$4*1e15 } \
+	    END { printf "%-4s %-4s %10s %10s %10s\n", "side", "cap", "mim_fF", "wire_fF", "total_fF"; \
+	        for (s = 1; s <= 2; s++) { side = substr("PN", s, 1); \
+	            for (c = 1; c <= 2; c++) { cap = substr("SF", c, 1); key = "X1" side " C" cap side; \
+	                if (mim[key] == 0) { print "caps: no MIM unit between " key > "/dev/stderr"; exit 1 } \
+	                total[cap] = mim[key] + wire[key]; \
+	                printf "%-4s C%-3s %10.2f %10.3f %10.2f\n", side, tolower(cap), mim[key], wire[key], total[cap] } \
+	            printf "%-4s Cs/Cf %.5f\n", side, total["S"]/total["F"] } }' build/extracted/sampler.spice

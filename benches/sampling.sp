@@ -11,15 +11,9 @@ sampling: MDAC1 and sub-ADC1 path difference at 43.75 MHz full scale
 .param swing = 0.8
 .param delta = 0.01
 
-* Sample j of the sine (conversion 1 + j) lands 4.375 cycles after sample j-1
-.param lv0 = 0
-.param lv1 = {swing*sin(2*3.14159265358979*0.375*1)}
-.param lv2 = {swing*sin(2*3.14159265358979*0.375*2)}
-.param lv3 = {swing*sin(2*3.14159265358979*0.375*3)}
-.param lv4 = {swing*sin(2*3.14159265358979*0.375*4)}
-.param lv5 = {swing*sin(2*3.14159265358979*0.375*5)}
-.param lv6 = {swing*sin(2*3.14159265358979*0.375*6)}
-.param lv7 = {swing*sin(2*3.14159265358979*0.375*7)}
+* The eight sine samples (conversion 1 + j, 4.375 cycles apart) take five
+* levels: 0, +lv1 (j = 1, 3), -swing (j = 2), -lv1 (j = 5, 7), +swing (j = 6).
+.param lv1 = {swing*0.70710678}
 
 * ------------------------------------------------------------------------------
 * Supplies, references and bias
@@ -42,17 +36,16 @@ xdc2l    ib_c2l   ib_c2l   0 0 sky130_fd_pr__nfet_01v8 w=2  l=1 as=0.58 ad=0.58 
 * ------------------------------------------------------------------------------
 
 * Conversion 0 warms up at 0 V. Conversions 1 to 8 sample the sine, whose
-* rising zero crossing is at the nominal instant 124.8 ns. Conversions 9 to 16
-* then hold each sine sample's level as DC, and 17 to 24 the same levels
-* plus delta, so that every path is calibrated at the level it sampled.
+* rising zero crossing is at the nominal instant 124.8 ns. Conversions 9 to 13
+* then hold the five sampled levels as DC, and 14 to 18 the same levels plus
+* delta, so that every path is calibrated at the level it sampled.
 vwindow  window 0  pwl(0 0 40n 0 60n 1 840n 1 860n 0)
 vlevel   level  0  pwl(0 0 860n 0
-+  861n {lv0} 960n {lv0} 961n {lv1} 1060n {lv1} 1061n {lv2} 1160n {lv2} 1161n {lv3} 1260n {lv3}
-+ 1261n {lv4} 1360n {lv4} 1361n {lv5} 1460n {lv5} 1461n {lv6} 1560n {lv6} 1561n {lv7} 1660n {lv7}
-+ 1661n {lv0+delta} 1760n {lv0+delta} 1761n {lv1+delta} 1860n {lv1+delta}
-+ 1861n {lv2+delta} 1960n {lv2+delta} 1961n {lv3+delta} 2060n {lv3+delta}
-+ 2061n {lv4+delta} 2160n {lv4+delta} 2161n {lv5+delta} 2260n {lv5+delta}
-+ 2261n {lv6+delta} 2360n {lv6+delta} 2361n {lv7+delta})
++  861n 0             960n 0             961n {lv1}         1060n {lv1}
++ 1061n {-swing}     1160n {-swing}     1161n {-lv1}       1260n {-lv1}
++ 1261n {swing}      1360n {swing}      1361n {delta}      1460n {delta}
++ 1461n {lv1+delta}  1560n {lv1+delta}  1561n {delta-swing} 1660n {delta-swing}
++ 1661n {delta-lv1}  1760n {delta-lv1}  1761n {swing+delta})
 bsrcp    srcp  0  v = 0.9 + 0.5*(v(level) + v(window)*{swing}*sin(2*pi*{fin}*(time - 124.8e-9)))
 bsrcn    srcn  0  v = 0.9 - 0.5*(v(level) + v(window)*{swing}*sin(2*pi*{fin}*(time - 124.8e-9)))
 rsrcp    srcp  inp  50
@@ -62,11 +55,13 @@ rsrcn    srcn  inn  50
 * Phases, 100 ps edges, buffered by kit cells
 * ------------------------------------------------------------------------------
 
-* LAT1 rises 1.4 ns before Q4 falls, as the phase generator places it
+* LAT1 stays low: the islands are read before a decision would start, and
+* each latch regeneration cost a third of the run with no change in the
+* figures (0.7367 against 0.7369 mV at tt).
 vq3      q3s   0  pulse(0 {vdd} 0.95n  0.1n 0.1n 24.2n 100n)
 vq3p     q3ps  0  pulse(0 {vdd} 0.95n  0.1n 0.1n 23.7n 100n)
 vq4      q4s   0  pulse(0 {vdd} 25.95n 0.1n 0.1n 24.9n 100n)
-vlat1    lat1s 0  pulse(0 {vdd} 49.55n 0.1n 0.1n 50.3n 100n)
+vlat1    lat1s 0  0
 vq2      q2s   0  pulse(0 {vdd} 50.95n 0.1n 0.1n 48.9n 100n)
 vq1      q1    0  pulse(0 {vdd} 0.95n  0.1n 0.1n 48.9n 100n)
 
@@ -120,21 +115,21 @@ xmrstn   opin  q1 vcmi 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20
 
 .control
 set num_threads=1
-tran 0.2n 2500n
+tran 0.2n 1900n
 
 * ------------------------------------------------------------------------------
 * Island readings
 * ------------------------------------------------------------------------------
 
-* Y1 just before LAT1 rises, X1 (through the Q2 switch) at the end of Q2
+* Y1 where LAT1 would rise, X1 (through the Q2 switch) at the end of Q2
 let dx  = v(opin) - v(opip)
 let dyh = v(y1hp) - v(y1hn)
 let dyl = v(y1lp) - v(y1ln)
-let rx  = vector(25)*0
-let ryh = vector(25)*0
-let ryl = vector(25)*0
+let rx  = vector(19)*0
+let ryh = vector(19)*0
+let ryl = vector(19)*0
 let k = 1
-while k < 25
+while k < 19
   let ty = k*100e-9 + 49.3e-9
   let tx = k*100e-9 + 99.5e-9
   unlet mx myh myl
@@ -151,19 +146,32 @@ end
 * Sampled values, calibrated at each level
 * ------------------------------------------------------------------------------
 
-* vP = level + (sine reading - DC reading) / local gain of path P
+* vP = level + (sine reading - DC reading) / local gain of path P, with the
+* DC readings of each sample's level picked from conversions 9 to 18
 let idx   = vector(8)
 let theta = 2*pi*0.375*idx
 let applied = 0.8
 let delta   = 0.01
 let level   = applied*sin(theta)
+let pick    = vector(8)
+compose pick values 9 10 11 10 9 12 13 12
 
-let gx  = (rx[17,24]  - rx[9,16])/delta
-let gyh = (ryh[17,24] - ryh[9,16])/delta
-let gyl = (ryl[17,24] - ryl[9,16])/delta
-let vx  = level + (rx[1,8]  - rx[9,16])/gx
-let vyh = level + (ryh[1,8] - ryh[9,16])/gyh
-let vyl = level + (ryl[1,8] - ryl[9,16])/gyl
+let vx  = vector(8)*0
+let vyh = vector(8)*0
+let vyl = vector(8)*0
+let gyh = vector(8)*0
+let j = 0
+while j < 8
+  let m = pick[j]
+  let n = pick[j] + 5
+  let gx     = (rx[n]  - rx[m])/delta
+  let gyh[j] = (ryh[n] - ryh[m])/delta
+  let gyl    = (ryl[n] - ryl[m])/delta
+  let vx[j]  = level[j] + (rx[j+1]  - rx[m])/gx
+  let vyh[j] = level[j] + (ryh[j+1] - ryh[m])/gyh[j]
+  let vyl[j] = level[j] + (ryl[j+1] - ryl[m])/gyl
+  let j = j + 1
+end
 
 let ax  = sqrt((mean(vx*cos(theta))*2)^2  + (mean(vx*sin(theta))*2)^2)
 let ayh = sqrt((mean(vyh*cos(theta))*2)^2 + (mean(vyh*sin(theta))*2)^2)
@@ -174,6 +182,11 @@ echo "amplitude_mdac_v = $&ax"
 echo "amplitude_subadc_high_v = $&ayh"
 echo "amplitude_subadc_low_v = $&ayl"
 echo "subadc_gain_smallest = $&gain_low"
+
+* Skew of each sub-ADC1 path behind MDAC1, fitted on the sine's slope
+let slope = applied*2*pi*43.75e6*cos(theta)
+let skew_h = mean((vx - vyh)*slope)/mean(slope*slope)*1e12
+let skew_l = mean((vx - vyl)*slope)/mean(slope*slope)*1e12
 
 let dh = vecmax(abs(vx - vyh))*1000
 let dl = vecmax(abs(vx - vyl))*1000
@@ -196,6 +209,8 @@ if follows > 0
   echo "path_difference_high_mv = $&dh"
   echo "path_difference_low_mv = $&dl"
   echo "path_difference_mv = $&worst"
+  echo "skew_high_ps = $&skew_h"
+  echo "skew_low_ps = $&skew_l"
 else
   echo "sampling: a path misses the source amplitude by more than 1%, no path difference"
 end

@@ -45,6 +45,9 @@ xmgate   G    P    T    T    sky130_fd_pr__pfet_01v8  w=6 l=0.15 as=1.74 ad=1.74
 xmoff    P    Q3   VDDA VDDA sky130_fd_pr__pfet_01v8  w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * W=1: P to B in track, moves only the gate charge of xmgate
 xmkick   P    Q3   B    VSS  sky130_fd_pr__nfet_01v8  w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* MOS capacitor on P, about 9 fF: the Q3 rise kicked P 87 mV above VDDA and put
+* 1.99 V across xmgate gate-drain at ss, 1.89 V, -40 C. With it the kick is 43 mV.
+xmcp     VSS  P    VSS  VSS  sky130_fd_pr__nfet_01v8  w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * ------------------------------------------------------------------------------
 * Input to B and tracking assist
@@ -62,9 +65,10 @@ xmassn   B    Q3   IN   VSS  sky130_fd_pr__nfet_01v8  w=1 l=0.15 as=0.29 ad=0.29
 * Gate discharge
 * ------------------------------------------------------------------------------
 
-* W=8 cascode on VDDA: wide so D stays near VDDA - Vt while G is above VDDA
+* W=8 low-Vt cascode on VDDA: wide so D stays near VDDA - Vt while G is above VDDA.
+* The standard device let D fall to 0.83 V at hold entry, 2.01 V across it at ss_cold.
 * Gate-to-bulk up to IN + VDDA over an inverted channel.
-xmcas    G    VDDA D    VSS  sky130_fd_pr__nfet_01v8  w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xmcas    G    VDDA D    VSS  sky130_fd_pr__nfet_01v8_lvt  w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
 * W=0.5 L=0.5: current-limited, so the cascode keeps its drain-source under 1.98 V
 * G then takes about 2 ns to fall, which is after the sampling instant of Q3P.
 xmdis    D    Q3B  VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58

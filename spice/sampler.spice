@@ -28,8 +28,9 @@ xbootn   INN  GN   Q3   Q3B  VDDA VSS  bootstrap
 * ------------------------------------------------------------------------------
 
 * capm plate (c0) on the summing node X1, met3 plate on the driven input plate.
-* Four units of 7.74 um give 499.6 fF at tt (2.0 fF/um^2 and 0.19 fF/um on the
-* 7.715 um drawn-and-biased side), the unit of the interleaved layout column.
+* Four 7.74 um units give 499.6 fF at tt (kit model: 2.0 fF/um^2 and 0.19 fF/um
+* on a side 0.025 um under the drawn one). The layout interleaves the units of
+* Cs and Cf in one column.
 xcsp0    X1P  CSP  sky130_fd_pr__cap_mim_m3_1  w=7.74 l=7.74
 xcsp1    X1P  CSP  sky130_fd_pr__cap_mim_m3_1  w=7.74 l=7.74
 xcsp2    X1P  CSP  sky130_fd_pr__cap_mim_m3_1  w=7.74 l=7.74
