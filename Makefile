@@ -88,8 +88,12 @@ signoff: deps
 unit: deps check-netlist
 	$(PYTHON) -m pytest -q tests
 
-test: unit
-	signoff run $(CONFIG); status=$$?; echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+# Both configurations run whole; the drawn sampler's GDS is built first.
+test: unit layout
+	signoff run signoff/frontend.toml; frontend=$$?; \
+	signoff run signoff/sampler.toml; sampler=$$?; \
+	echo; echo "signoff/pending:"; cat signoff/pending; \
+	test $$frontend -eq 0 && test $$sampler -eq 0
 
 clean:
 	rm -rf build spec
