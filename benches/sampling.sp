@@ -55,6 +55,10 @@ rsrcn    srcn  inn  50
 * Phases, 100 ps edges, buffered by kit cells
 * ------------------------------------------------------------------------------
 
+* Q3 and Q3B come from the phase generator's own cells. An inv_4 behind a
+* buf_4 rang Q3B up to 2.015 V at ss, 1.89 V, -40 C, which then stood across
+* the bootstrap's discharge device.
+
 * LAT1 stays low: the islands are read before a decision would start, and
 * each latch regeneration cost a third of the run with no change in the
 * figures (0.7367 against 0.7369 mV at tt).
@@ -65,8 +69,9 @@ vlat1    lat1s 0  0
 vq2      q2s   0  pulse(0 {vdd} 50.95n 0.1n 0.1n 48.9n 100n)
 vq1      q1    0  pulse(0 {vdd} 0.95n  0.1n 0.1n 48.9n 100n)
 
-xbq3     q3s   0 0 vddd vddd q3   sky130_fd_sc_hd__buf_4
-xiq3     q3    0 0 vddd vddd q3b  sky130_fd_sc_hd__inv_4
+xaq3     vddd vddd q3s 0 0 vddd vddd q3int sky130_fd_sc_hd__and3_1
+xbq3     q3int 0 0 vddd vddd q3   sky130_fd_sc_hd__buf_2
+xiq3     q3int 0 0 vddd vddd q3b  sky130_fd_sc_hd__inv_2
 xbq3pa   q3ps  0 0 vddd vddd q3p  sky130_fd_sc_hd__buf_4
 xbq3pb   q3ps  0 0 vddd vddd q3p  sky130_fd_sc_hd__buf_4
 xbq4     q4s   0 0 vddd vddd q4   sky130_fd_sc_hd__buf_4

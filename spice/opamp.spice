@@ -10,8 +10,8 @@
 
 * mirror references
 xbias_diode IBIAS     IBIAS     VSS  VSS  sky130_fd_pr__nfet_01v8     w=10  l=1   m=1 as=2.9  ad=2.9  ps=20.58 pd=20.58  $ 2 uA/um like the sinks, long for mirror accuracy
-xref_n      bias_p    IBIAS     VSS  VSS  sky130_fd_pr__nfet_01v8     w=5   l=1   m=1 as=1.45 ad=1.45 ps=10.58 pd=10.58  $ 10 uA into the PMOS reference
-xref_p      bias_p    bias_p    VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10  l=1   m=1 as=2.9  ad=2.9  ps=20.58 pd=20.58  $ 1 uA/um, low overdrive for tail headroom
+xref_n      bias_p    IBIAS     VSS  VSS  sky130_fd_pr__nfet_01v8     w=5   l=1   m=4 as=1.45 ad=1.45 ps=10.58 pd=10.58  $ 40 uA, slews the 12 pF PMOS bias line in 0.3 us at power-up
+xref_p      bias_p    bias_p    VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10  l=1   m=4 as=2.9  ad=2.9  ps=20.58 pd=20.58  $ 1 uA/um, low overdrive for tail headroom
 
 * cascode gates
 xncas_src   bias_ncas bias_p    VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=5   l=1   m=1 as=1.45 ad=1.45 ps=10.58 pd=10.58  $ 5 uA
