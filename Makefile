@@ -9,7 +9,7 @@ KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 CORNERS  := tt,ss_cold,ff_hot
 CROSSINGS := ss_hot_1v71,ss_cold_1v89,ff_hot_1v71,ff_cold_1v89,sf_typ,fs_typ,ss_cold_rc_low,ff_hot_rc_high
 
-.PHONY: all deps typ corners crossings mismatch sweep-bottom-plate test unit netlist check-netlist signoff plots clean
+.PHONY: all deps typ corners crossings mismatch sweep-bottom-plate threshold-network test unit netlist check-netlist signoff plots clean
 
 all: test
 
@@ -72,6 +72,13 @@ sweep-bottom-plate: deps
 	done; \
 	$(PYTHON) -m arete.tables build/sweep/values.csv --source "make sweep-bottom-plate" \
 	    --title "Path difference against the Y1 bottom-plate width (um)" > doc/sweep_bottom_plate.rst
+
+threshold-network: deps
+	signoff sim benches/network.toml threshold_network --corner $(CORNERS) --samples 20 \
+	    --out build/network; \
+	$(PYTHON) -m arete.tables build/network/spec/values.csv --source "make threshold-network" \
+	    --title "Comparator threshold error in the front end's own networks, 20 samples" \
+	    > doc/threshold_network.rst
 
 mismatch: deps
 	signoff sim benches/mismatch.toml sampling capratio --corner tt --samples 10 --out build/mismatch; \

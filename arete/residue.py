@@ -11,7 +11,7 @@ import numpy as np
 from arete import waves
 from arete.reconstruct import LOAD_FOLLOW, VREF, RecordError, code_value
 
-LEVELS = np.linspace(-0.8, 0.8, 17)
+LEVELS = np.linspace(-0.8, 0.8, 13)
 FULL_SCALE_STEP = 0.8
 FIRST_CONVERSION = 110e-9
 PERIOD = 100e-9

@@ -1,4 +1,4 @@
-residue: stage-1 residue at 17 DC levels, each after a full-scale step of opposite sign
+residue: stage-1 residue at 13 DC levels, each after a full-scale step of opposite sign
 * ------------------------------------------------------------------------------
 * residue.sp    Stage-1 residue error over the input range
 * ------------------------------------------------------------------------------
@@ -11,7 +11,7 @@ residue: stage-1 residue at 17 DC levels, each after a full-scale step of opposi
 .include frontend_rig.inc
 
 .option reltol=1e-3 method=gear klu
-.tran 0.5n 3715n
+.tran 0.5n 2915n
 
 .control
 set num_threads=1

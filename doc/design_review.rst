@@ -42,8 +42,9 @@ now. "Not covered yet" names what is still missing.
      - reconstruction fits only an offset, a delay within 5 ns and an
        amplitude within 2%; the sampling bench prints a path difference only
        when both paths follow the source within 1%
-     - pytest: constant, halved and inverted records fail; the fault
-       boost_cap_open.patch must fail the sampling bench
+     - pytest: constant, halved and inverted records fail. The boost
+       capacitor fault was a schematic patch and no longer reaches the drawn
+       sampler; it is listed in signoff/pending until it is drawn too
    * - R3
      - without stage 2 and the next-stage load the opamp is never stepped as
        in use
@@ -51,16 +52,17 @@ now. "Not covered yet" names what is still missing.
      - residue bench runs both stages, both sub-ADCs, the logic and the
        0.5 pF load, each level after a full-scale conversion of opposite sign
      - residue bench prints largest_step_v beside error_mv at every corner
-       (1.556 to 1.558 V, each step from a full-scale conversion)
+       (about 1.60 V, each step from a full-scale conversion into the real
+       next-stage load)
    * - R4
      - the time-constant ratio left the island capacitance out
      - blocks
      - input switches sized by series capacitance, bottom-plate switches by
        their whole island, bottom-plate time constant 18 ps at ss_cold
-     - sampling bench at every corner on the schematic; the Y1 width sweep
-       (W = 21, 24, 25 at ss_cold) was run while sizing, and the fault
-       ss_off_ratio.patch must fail the row. Not covered yet: the extracted
-       network and a recorded make target for the sweep
+     - sampling bench at every corner on the extracted sampler, in both
+       configurations; ``make sweep-bottom-plate`` records the Y1 width
+       sweep (W = 19.2, 24 and 28.8) on the schematic, and the fault
+       ss_off_ratio.patch, drawn in both views, must fail the row
    * - R5
      - resetting the preamp input clamps Y while it carries the comparison;
        the signal reaches Y with opposite signs in the two sub-ADCs
@@ -94,15 +96,17 @@ now. "Not covered yet" names what is still missing.
      - routing over Cf changes Cs/Cf by 0.17%
      - costs margin
      - 0.3 mV budget line, mirrored top-plate routes
-     - not covered yet: needs the drawn sampler
+     - Cs and Cf are interleaved unit columns with dummies and one mirrored
+       top-plate strap; ``make caps`` prints Cs/Cf = 1.00008 per side on the
+       extracted sampler, and the residue bench runs it
    * - R10
      - a rule of "no device above VDD" cannot hold at the boosted gates
      - costs margin
      - |Vgs|, |Vgd| and |Vds| within 1.98 V at ff_hot; gate-to-bulk over an
        inverted channel and reverse junctions allowed with a written reason
-     - typ and corners benches print device_voltage_v over every device of
-       the design, and cell_device_voltage_v over the kit cells apart; at
-       ff_hot it is 1.991 V, over the rule (signoff/pending)
+     - sampling, typ and corners benches print device_voltage_v over every
+       device of the design, judged by rows of the project's configuration
+       (at most 1.98 V), and cell_device_voltage_v over the kit cells apart
    * - R11
      - 43 MHz repeats every 10 conversions
      - costs CI time and coverage
@@ -136,3 +140,96 @@ Two more cases were found by reading the plan and the specification.
      - second- and third-order tracking terms fitted from the MDAC1 samples
        of the sampling bench, to come with the model
        (signoff/pending: model_distortion)
+
+3 Findings on the first cut
+===========================
+
+The first cut of the whole front end was reviewed by reading every leaf, bench
+and measurement, and each suspected fault was shown with a short run. The
+table below keeps each finding with the fix now in the design and the run that
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 10 28 29
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R12
+     - the path difference was read through a two-point calibration of the
+       island, which a steered preamp makes nonlinear (13.1 mV at ff_hot
+       with the real comparators on Y1)
+     - blocks path_difference
+     - the sampling bench loads Y1 with the real comparators and calibrates
+       each path at every level it sampled, with DC conversions at that
+       level and 10 mV above it
+     - sampling bench on the extracted sampler at every corner, in both
+       configurations; ``make sweep-bottom-plate`` records the Y1 width
+       sweep
+   * - R13
+     - 2.018 V on the bootstrap at ss, 1.89 V, -40 C
+     - reliability
+     - a 9 fF MOS capacitor on P, a low-Vt discharge cascode, and Q3/Q3B
+       driven in the bench by the phase generator's own cells (the bench's
+       inv_4 itself rang Q3B to 2.015 V)
+     - rows device_voltage_sampling, device_voltage_corners and
+       device_voltage_typ (at most 1.98 V); ``make crossings``
+   * - R14
+     - the threshold bench built its own networks with stand-in switches,
+       gates and bias currents
+     - understates the row
+     - the search runs on the real stage1, mdac and bias cells with the
+       kit-cell phase generator (benches/threshold_network.sp), one
+       transient per sample
+     - ``make threshold-network`` at every corner, 20 samples. CI still runs
+       the stand-in networks, because the real networks cost about 4 CPU
+       minutes a sample (signoff/pending: threshold_network)
+   * - R15
+     - the opamp sat at the rail with RESETB released early
+     - blocks use
+     - the opamp's PMOS bias line is charged from 40 uA, so the bias settles
+       four times sooner; the common-mode loop leaves the rail once it runs
+     - power-up bench (100 ns ramp, RESETB tied high, reset pulsed
+       mid-run), rows powerup_after_bias and powerup_after_release at
+       ss_cold; a 100 us ramp of the whole front end was not run
+   * - R16
+     - the stability bench loaded the opamp with stand-in switches
+     - costs margin
+     - both amplify copies now hold the stage1, mdac, comparator and
+       next-stage cells in their static phase states
+     - phase_margin at every corner
+   * - R17
+     - residue levels stopped at +/-0.78 V
+     - hides the worst case
+     - levels now span +/-0.8 V (13 levels)
+     - residue_error at every corner
+   * - R18
+     - xmgate's drain rose above its n-well at hold entry
+     - latch-up hazard
+     - none needed: the forward bias stays at or under 0.27 V over the
+       locked corners and the crossings
+     - sampling bench runs at every crossing (bootstrap trial decks)
+   * - R19
+     - LAT2 rose 45 ps after Q2P at ff_hot
+     - costs margin
+     - one delay buffer behind the LAT2 gate
+     - row phase_gaps (smallest edge gap at least 0.2 ns): 0.25 ns at the
+       fastest crossing
+   * - R20
+     - kit cells simulated without junction areas
+     - costs accuracy
+     - not fixed: the configuration's parasitics key left the kit cells on
+       their netlists
+     - cell_device_voltage_v is printed apart (signoff/pending:
+       kit_cell_parasitics)
+   * - R21
+     - the next-stage load had its gates on RESP/RESN and never loaded the
+       opamp
+     - every function figure
+     - switches wired as d = RESP/RESN, g = Q1, s = top plate, as a low-Vt
+       transmission gate
+     - typ, corners and residue give no figure unless the top plates end
+       within 1 mV of RESP/RESN (pytest covers the check)

@@ -7,8 +7,9 @@ arete-sampler: design notes
 ==========================
 
 Each failure met while designing is listed with the run that showed it, its
-cause and its fix. Figures are from ngspice on the schematic. Open items are
-marked so and also stand in signoff/pending or the README.
+cause and its fix. Figures are from ngspice on the schematic unless a note
+names the extracted sampler. Open items are marked so and also stand in
+signoff/pending or the README.
 
 1 Kit devices
 =============
@@ -60,6 +61,16 @@ to 2.0 ns (ss_cold) after LAT1.
 One delay buffer between them gave only 0.15 ns at tt, because the Q3P driver
 carries the bottom-plate switches. Q3 now follows CK delayed by two buffers,
 0.43 ns after Q3P (phase bench, tt).
+
+2.4 LAT2 on the heels of Q2P
+----------------------------
+
+LAT2 rose 45 ps after Q2P fell at ff_hot and 34 ps at ff, 1.89 V, -40 C
+(phases bench), because it came from Q2P's own logic through two gates. One
+delay buffer behind the inverter now holds it 0.34 ns or more behind Q2P at
+every crossing. The smallest gap of any pair of edges is a row of the
+project's configuration (phase_gaps, at least 0.2 ns), 0.25 ns at ff, 1.71 V,
+85 C.
 
 3 Bias
 ======
@@ -148,6 +159,17 @@ the levels that followed a positive and a negative full-scale conversion. The
 logic now drives QZ, which clears both opamp inputs to VCMI for 0.4 ns in each
 gap and ends 0.35 ns before the next phase. The typ bench gives 0.18 LSB and
 the residue bench 0.66 mV at tt.
+
+4.8 Opamp bias line slow at power-up
+------------------------------------
+
+With RESETB tied high the outputs sat at the rail until 1.9 us after the supply
+ramp at ss_cold (power-up bench, trial run), which looked like a latch-up of the
+common-mode loop. It was the opamp's own PMOS bias line, about 12 pF of gates
+charged from a 10 uA reference branch, slewing at 0.8 mV/ns. The reference
+branch now carries 40 uA (29 uA more supply), and the codes come right within
+the first two conversions after the bias runs and after a reset pulse at tt,
+ss_cold and ff_hot.
 
 5 Comparator
 ============
@@ -247,6 +269,62 @@ Sized at W = 21 from W = 1 figures, the Y1 switch left the sub-ADC1 path 5.2 ps
 late at ss_cold (1.2 mV, sampling bench). A sweep put the null at W = 24.8, and
 W = 24 keeps 1.5 ps for wire resistance.
 
+6.7 Gate switch kicked above VDDA
+---------------------------------
+
+The Q3 rise kicked node P 87 mV above VDDA and put 1.99 V across the gate and
+drain of xmgate at ss, 1.89 V, -40 C (sampling bench). A 9 fF MOS capacitor on P
+halves the kick.
+
+6.8 Discharge cascode at hold entry
+-----------------------------------
+
+At hold entry D fell from 1.13 to 0.83 V while G still held 2.86 V, 2.015 V
+across xmcas at ss_cold. A low-Vt cascode keeps D higher (1.905 V). A
+pull-down gated from QD put 2.11 V on xmin, and 68 fF on D took 80 fC from the
+boost capacitor at every track entry, so neither was kept.
+
+6.9 Bench drivers ringing Q3B
+-----------------------------
+
+The 2.018 V first reported across xmdis was Q3B itself at 2.015 V, rung up by
+the sampling bench's inv_4 behind a buf_4. The bench now drives Q3 and Q3B
+through the phase generator's own cells (and3_1, buf_2, inv_2), and Q3B peaks
+at 1.962 V.
+
+6.10 Cs and Cf coupling to X1 unequal in the first layout
+---------------------------------------------------------
+
+The first drawn cut gave 0.56 fF more coupling from the CS bus to X1 than from
+the CF bus (0.11%), because the CS bus ran nearer X1 and the X1 path round the
+bottom dummy ran beside a Cs unit only. X1 is now drawn as 24 fingers of
+6 um, grounded metal3 shields separate the buses from X1, and an open copy of
+the dummy path runs beside the last Cf unit. The difference is now 0.04 fF
+(0.008%, extracted).
+
+6.11 Coupling between comparator columns
+----------------------------------------
+
+The C1b bus of the +Vref/4 column ran past the Y1 path of the -Vref/4 column
+and put 0.85 fF on Y1LN, and BLN put 0.30 fF on X1N (extracted). The C1b buses
+now stay beside their own columns behind a second shield, which leaves 0.13
+and 0.11 fF.
+
+6.12 LVS on the capacitor arrays
+--------------------------------
+
+LVS refused Cs and Cf as one 15.6 um device against four drawn units (243.4
+against 239.6 um^2), because the MIM perimeter term differs. The schematic now
+lists the same four 7.74 um units per capacitor (499.6 fF at tt).
+
+6.13 Layout design-rule traps
+-----------------------------
+
+Metal3 wider than 3 um needs 0.4 um spacing (met3.3d), metal2 must overlap via2
+by 0.085 um in one direction, and a MIM capacitor needs 1.34 um to unrelated
+metal3 (capm.11). A shield's via once landed on a 0.3 um line and was dropped,
+which left the shield floating until the line was widened.
+
 7 Benches and simulation
 ========================
 
@@ -264,3 +342,32 @@ decks run at reltol = 1e-3 and gear integration.
 .meas lines with param= expressions gave their value during the run and then
 printed "failed" when ngspice evaluated them again, which voids a figure in
 signoff. Derived figures are now formed with let and echo in the control block.
+
+7.3 Next-stage load never connected
+-----------------------------------
+
+The bench rig's next-stage switches were written with their gates on RESP/RESN
+and their sources on Q1, so the 0.5 pF load never loaded the opamp. Wired in
+the kit's d g s b order, an NMOS alone then cut off above 1.2 V and left its
+top plate 65 mV short of RESN (corners bench, tt, third recorded conversion).
+The load now samples through a low-Vt transmission gate, and reconstruct.py
+and residue.py give no figure unless the top plates end within 1 mV of
+RESP/RESN (0.005 to 0.04 mV now).
+
+7.4 Sub-ADC1 read-out through a steered preamp
+----------------------------------------------
+
+The path difference read through a two-point calibration at +/-0.6 V was
+13.1 mV at ff_hot once the real comparators loaded Y1, because the preamp gate
+capacitance changes as the pair steers and the read-out is no longer linear.
+The sampling bench now calibrates each path at every sampled level with DC
+conversions at that level and 10 mV above it, and reads 0.36 to 0.74 mV on the
+schematic and 1.2 to 1.4 mV on the extracted sampler.
+
+7.5 Kit cells kept as schematics under a parasitics key
+-------------------------------------------------------
+
+Listing the kit cells with ``parasitics = "c"`` in the configuration left the
+phase generator on the kit's cell netlists (phases bench, identical edges), so
+the cell device voltages still come from netlists without junction areas
+(2.25 V at tt on the corners bench). This stays open.
