@@ -52,7 +52,7 @@ crossings: deps
 	signoff sim benches/crossings.toml sampling stability threshold startup phases corners \
 	    --corner $(CROSSINGS) --samples 0 --out build/crossings; \
 	$(PYTHON) -m arete.tables build/crossings/spec/values.csv --source "make crossings" \
-	    --title "Rows at the crossings of the specification's ranges" > doc/crossings.rst
+	    --title "Rows at the crossings of the specification's ranges, extracted sampler" > doc/crossings.rst
 
 # The Y1 bottom-plate switches at their width and 20% either side; the null of
 # the path difference must lie inside the range. Junction areas follow W.
@@ -71,19 +71,19 @@ sweep-bottom-plate: deps
 	        | sed "s/^\([^,]*\),\([^,]*\),/\1,W=$$width \2,/" >> build/sweep/values.csv; \
 	done; \
 	$(PYTHON) -m arete.tables build/sweep/values.csv --source "make sweep-bottom-plate" \
-	    --title "Path difference against the Y1 bottom-plate width (um)" > doc/sweep_bottom_plate.rst
+	    --title "Path skew against the Y1 bottom-plate width (um), schematic sampler" > doc/sweep_bottom_plate.rst
 
 threshold-network: deps
 	signoff sim benches/network.toml threshold_network --corner $(CORNERS) --samples 20 \
 	    --out build/network; \
-	$(PYTHON) -m arete.tables build/network/spec/values.csv --source "make threshold-network" \
-	    --title "Comparator threshold error in the front end's own networks, 20 samples" \
+	$(PYTHON) -m arete.tables build/network/spec/values.csv --source "make threshold-network" --summary \
+	    --title "Comparator threshold error in the front end's own networks, extracted sampler" \
 	    > doc/threshold_network.rst
 
 mismatch: deps
 	signoff sim benches/mismatch.toml sampling capratio --corner tt --samples 10 --out build/mismatch; \
 	$(PYTHON) -m arete.tables build/mismatch/spec/values.csv --source "make mismatch" \
-	    --title "Sampling paths over 10 mismatch samples at tt, seeds 1 to 10" > doc/mismatch.rst
+	    --title "Sampling paths over 10 mismatch samples at tt, seeds 1 to 10, extracted sampler" > doc/mismatch.rst
 
 signoff: deps
 	signoff run $(CONFIG)

@@ -42,6 +42,7 @@ xco2 OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ matched to xco1
 
 xmcp LATB LAT VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ drives the latch tail and four reset gates
 xmcn LATB LAT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ balanced edges with xmcp
+xmcl VSS LATB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ about 35 fF, slows LATB so the reset kicks the latch nodes less below VSS
 
 * ------------------------------------------------------------------------------
 * Regenerative latch

@@ -237,3 +237,14 @@ def test_table_refuses_empty_or_garbled_values(tmp_path, text):
     path.write_text(text)
     with pytest.raises(tables.TableError):
         tables.read_values(path)
+
+
+def test_summary_takes_worst_and_least_in_both_orders(tmp_path):
+    for order in (("12.5", "40.5"), ("40.5", "12.5")):
+        path = tmp_path / "values.csv"
+        path.write_text("row,where,value,unit,netlist\n"
+                        f"threshold,tt sample 1,{order[0]},mV,schematic\n"
+                        f"threshold,tt sample 2,{order[1]},mV,schematic\n")
+        table = tables.summary_table(tables.read_values(path), "Mismatch", "a run").splitlines()
+        assert next(line for line in table if line.startswith("threshold")).split() == \
+            ["threshold", "tt", "mV", "2", "12.5", "40.5"]
