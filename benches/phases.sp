@@ -48,6 +48,7 @@ meas tran lat1_rise when v(lat1)=$&half rise=1 td=255n
 meas tran lat2_rise when v(lat2)=$&half rise=1 td=209n
 meas tran qz_rise when v(qz)=$&half rise=1 td=209n
 meas tran qz_fall when v(qz)=$&half fall=1 td=209n
+meas tran lat2_gap_max max v(lat2) from=255n to=268n
 let no_overlap_ns    = (q1_rise - q2_fall) * 1e9
 let no_overlap_2_ns  = (q2_rise - q1_fall) * 1e9
 let q3_after_q3p_ns  = (q3_fall - q3p_fall) * 1e9
@@ -77,5 +78,8 @@ foreach gap no_overlap_2_ns q3_after_q3p_ns q4_after_q3_ns q4_after_lat1_ns q2_a
   end
 end
 echo "min_gap_ns = $&min_gap_ns"
+
+* LAT2 must stay low through the Q1 to Q2 change
+echo "lat2_in_q2_start_v = $&lat2_gap_max"
 .endc
 .end

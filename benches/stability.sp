@@ -38,6 +38,9 @@ xld_c4  c_c2l c_c2l 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58
 * The constant-gm core has a second, dead operating point. The nodeset starts
 * the operating point in the running state, as after its own start-up.
 .nodeset v(xbias_a.vbn)=0.75 v(xbias_b.vbn)=0.75 v(xbias_c.vbn)=0.75
+* The operating point with stiff summing-node holds also has a railed state
+* (ss_cold), so the amplifier nodes start from their running values.
+.nodeset v(a_outp)=0.9 v(a_outn)=0.9 v(b_outp)=0.9 v(b_outn)=0.9 v(xa.cmfb)=0.72 v(xb.cmfb)=0.72
 
 * ------------------------------------------------------------------------------
 * Reset and phases
@@ -174,9 +177,13 @@ cc_inj  c_inj xc.cmfb 1p
 * Open during the transient, 1 Gohm for .op and .ac. Each hold source sits at
 * the settled transient value and follows the output as the capacitors would:
 * the CMFB node one for one with the output common mode, a summing node by
-* Cf/(Cf + Cs) with the output that feeds it. A hold to a fixed level would
-* leave the DC common-mode loop open, so a few pA of gate leakage would rail
-* the outputs of the operating point.
+* Cf/(Cf + Cs) with the differential output that feeds it. A hold to a fixed
+* level would leave the DC loops open, so a few pA of gate leakage would rail
+* the outputs of the operating point. The summing-node holds are 10 Mohm and
+* follow the differential output only: the drawn sampler and the mdac leak
+* 14 pA at tt and about 60 pA at 85 C, which put 1 Gohm holds up to 60 mV off
+* their transient values, and a 10 mV common-mode difference of the outputs
+* would otherwise move them 5 mV.
 vh_axp  h0_axp 0 0.6
 vh_axn  h0_axn 0 0.6
 vh_acm  h0_acm 0 0.6
@@ -187,11 +194,11 @@ vo_aop  o_aop  0 0.9
 vo_aon  o_aon  0 0.9
 vo_bop  o_bop  0 0.9
 vo_bon  o_bon  0 0.9
-eh_axp  h_axp h0_axp vol='0.485*(v(a_outn) - v(o_aon))'
-eh_axn  h_axn h0_axn vol='0.485*(v(a_outp) - v(o_aop))'
+eh_axp  h_axp h0_axp vol='0.485*(v(a_outn) - v(a_outp) - v(o_aon) + v(o_aop))/2'
+eh_axn  h_axn h0_axn vol='0.485*(v(a_outp) - v(a_outn) - v(o_aop) + v(o_aon))/2'
 eh_acm  h_acm h0_acm vol='0.5*(v(a_outp) + v(a_outn) - v(o_aop) - v(o_aon))'
-eh_bxp  h_bxp h0_bxp vol='0.48*(v(b_outn) - v(o_bon))'
-eh_bxn  h_bxn h0_bxn vol='0.48*(v(b_outp) - v(o_bop))'
+eh_bxp  h_bxp h0_bxp vol='0.48*(v(b_outn) - v(b_outp) - v(o_bon) + v(o_bop))/2'
+eh_bxn  h_bxn h0_bxn vol='0.48*(v(b_outp) - v(b_outn) - v(o_bop) + v(o_bon))/2'
 eh_bcm  h_bcm h0_bcm vol='0.5*(v(b_outp) + v(b_outn) - v(o_bop) - v(o_bon))'
 eh_ccm  h_ccm h0_acm vol='0.5*(v(c_outp) + v(c_outn) - v(o_aop) - v(o_aon))'
 rh_axp  a_inp    h_axp 1e18
@@ -265,11 +272,11 @@ alter vo_aop dc = $&end_a_outp
 alter vo_aon dc = $&end_a_outn
 alter vo_bop dc = $&end_b_outp
 alter vo_bon dc = $&end_b_outn
-alter rh_axp = 1g
-alter rh_axn = 1g
+alter rh_axp = 10meg
+alter rh_axn = 10meg
 alter rh_acm = 1g
-alter rh_bxp = 1g
-alter rh_bxn = 1g
+alter rh_bxp = 10meg
+alter rh_bxn = 10meg
 alter rh_bcm = 1g
 alter rh_ccm = 1g
 delete all

@@ -17,9 +17,11 @@ an undersampled 43 MHz IF reaches both paths with the same voltage. The
 residue of stage 2 (RESP, RESN) drives the next stage's 0.5 pF sampling
 network, and the raw codes D1 and D2 go to the digital correction.
 
-Every figure in this datasheet comes from ngspice on the schematic, with
-junction areas and estimated wire loads, run through ``signoff sim`` or
-``signoff run`` with the bench named beside it. No block is drawn yet, and the
+The sampling network (both bootstrapped paths, their MIM capacitors and the
+bottom-plate switches) is drawn in Magic (layout/sampler.tcl), and every bench
+runs its extracted netlist. The other blocks run as schematics with junction
+areas and estimated wire loads. Every figure comes from ngspice through
+``signoff sim`` or ``signoff run`` with the bench named beside it. The
 real-number model is not built yet.
 
 2 Pins
@@ -59,9 +61,10 @@ The top level (spice/frontend.spice) has the pins below.
      - sampling phases of the next stage
 
 The input is rebuilt as D1 Vref/2 + D2 Vref/4 + (RESP - RESN)/4, with the
-residue clipped to +/-Vref. RESETB must stay low for at least 1 us after the
-supplies are up, because the bias needs up to 0.55 us to start and the opamp
-must not leave reset without its current.
+residue clipped to +/-Vref. RESETB may be tied high: after a 100 ns supply ramp
+the codes are right from the third conversion after the bias runs (874 ns at
+ss_cold), and after a reset pulse from the third conversion after its release
+(power-up bench).
 
 3 Characteristics
 =================
@@ -195,11 +198,25 @@ bench at each corner.
    * - QZ fall before Q1 rise
      - over 0
      - 0.35
-     - 0.49
+     - 0.72
      - 0.40
+   * - Q2 rise after Q4 fall
+     - at least 0.2
+     - 0.26
+     - 0.47
+     - 0.28
+   * - LAT2 rise after Q2P fall
+     - at least 0.2
+     - 0.43
+     - 0.62
+     - 0.35
+
+The smallest of these gaps is a row of the project's configuration
+(phase_gaps, at least 0.2 ns). Over the crossings of the supply, temperature
+and process ranges it is 0.25 ns, at ff, 1.71 V, 85 C (section 7).
 
 LAT1 rises with the CK edge that ends the Q1 half and falls with the end of
-Q2. LAT2 rises at the Q2P fall and falls at the CK fall inside Q1, while Y2 is
+Q2. LAT2 rises one delay buffer after the Q2P fall and falls at the CK fall inside Q1, while Y2 is
 still held by its reset switch, because the latch reset kicks the preamp
 outputs. D1 and D2 are held by the comparators' set-reset stages until the next
 decision, so the decoders and the outputs see them through the whole amplify
@@ -218,8 +235,10 @@ switch SS of that side. Each path lags the input by Rin(C + Ctop) +
 Rbp(C + Cisland). SM and SS are sized by their series capacitance (W = 20 and
 4.05 um, ratio 4.94 against 551/112 fF), and each bottom-plate switch by its
 whole island (X1 W = 144 um, Y1 W = 24 um), which puts both time constants at
-18 ps at ss_cold. The difference of the sampled voltages stays under 0.5 mV at
-every corner (sampling bench).
+18 ps at ss_cold. On the schematic the Y1 width sweep puts the null of the
+skew near W = 23 um (section 7); on the extracted sampler the sub-ADC1 paths
+sample 3.5 to 6.3 ps after MDAC1, and the path difference stays under 1.5 mV
+at every corner.
 
 5.2 Stages and opamp
 --------------------
@@ -239,11 +258,31 @@ left there by one stage otherwise moved the stage-2 gain by 1.5%.
 
 Each comparator has a low-Vt PMOS preamp with 20 kohm loads (gain 4 to 5), a
 regenerative latch that LAT resets, and a ratioed set-reset stage that holds
-the decision. The thresholds come from C1b/C1a = 1/4, with C1a built of four
-25 fF units. The logic (rtl/control.sv, 61 kit cells) divides CK by two,
+the decision. A 35 fF MOS capacitor slows the internal latch clock, because a
+fast reset kicked the latch nodes 0.1 V below VSS and put 1.997 V across a
+reset device at ff_hot. The thresholds come from C1b/C1a = 1/4, with C1a built of four
+25 fF units. The logic (rtl/control.sv, 62 kit cells) divides CK by two,
 generates non-overlapping phases from delay-buffer chains, and decodes one DAC
 switch for each amplify phase. Sub-ADC1's preamp inputs are crossed at the top
 level, so one decoder serves both stages.
+
+5.4 Layout
+----------
+
+The drawn sampler is 89.1 by 170.8 um. The N half is drawn once and mirrored
+about the cell's axis for the P half. Cs and Cf of each side share one column
+of eight 7.74 um MIM units in the order Cs Cf Cf Cs Cf Cs Cs Cf, with a dummy
+at each end, under one metal4 top-plate strap (X1), so both centroids sit at
+the column centre. Each comparator's four C1a units and its C1b unit form one
+column with C1b at the centre and dummies at the ends. Grounded metal3 shields
+keep the plate buses off X1 and the other comparator's island. One Q3P spine
+in metal1 and metal2 runs across both halves under every bottom-plate gate,
+and the X1 and Y1 switches use the same 6 um fingers, so the two islands open
+together (1186 to 1197 ohm from the Q3P pin to any finger's gate in an RC
+extraction). The input trunk branches 2 um wide to SM and 0.4 um wide to SS,
+so each branch's resistance scales inversely with the capacitance it charges.
+On the extracted sampler Cs/Cf is 1.00008 on each side (``make caps``), with
+25.7 fF of wiring between X1 and each plate net.
 
 6 Plots
 =======
@@ -256,19 +295,65 @@ at tt and its error (``make plots``).
 
 .. image:: residue_tt.png
 
-7 Limitations
+The drawn sampler (``make layout-png``):
+
+.. image:: sampler_layout.png
+
+7 Crossings, mismatch and sweeps
+================================
+
+These runs are make targets outside CI. Their tables are generated from the
+run's values and committed with the generator (arete/tables.py).
+
+7.1 Crossings
+-------------
+
+``make crossings`` runs the sampling, stability, threshold (no mismatch),
+startup, phases and corners benches at each crossing of the specification's
+ranges that the locked corners leave out: ss at 1.71 V and 85 C, ss at 1.89 V
+and -40 C, ff at 1.71 V and 85 C, ff at 1.89 V and -40 C, sf and fs at 1.8 V
+and 27 C, ss at 1.71 V and -40 C with res and cap low, and ff at 1.89 V and
+85 C with res and cap high.
+
+.. include:: crossings.rst
+
+7.2 Mismatch of the sampling paths
+----------------------------------
+
+``make mismatch`` runs the path difference and the capacitor ratios of the
+extracted sampler over 10 fixed-seed samples at tt (seeds 1 to 10). The
+residue error that the stage-1 gain error leaves is 1.6 V times the relative
+gain error, from the measured Cs/Cf of both sides.
+
+.. include:: mismatch.rst
+
+7.3 Comparator thresholds in the real networks
+----------------------------------------------
+
+CI searches the thresholds in the stand-in networks of the threshold bench.
+``make threshold-network`` searches them in the real stage1, mdac and bias
+cells with the kit-cell phase generator and the opamp left out, at about 4 CPU
+minutes a sample.
+
+.. include:: threshold_network.rst
+
+7.4 Y1 bottom-plate width
+-------------------------
+
+``make sweep-bottom-plate`` runs the sampling bench on the schematic sampler
+with the Y1 switches at 19.2, 24 and 28.8 um. A positive skew means that the
+sub-ADC1 path samples after MDAC1.
+
+.. include:: sweep_bottom_plate.rst
+
+8 Limitations
 =============
 
-- The sampler is not drawn, so no figure comes from an extracted layout, and
-  the rows that the specification judges on the extracted network are judged
-  on the schematic only.
 - The real-number model, its SNDR and SFDR, the logic's own bench and the
   OpenROAD flow are not built yet.
-- The worst device voltage at ff_hot is 1.991 V against the 1.98 V design
-  rule (corners bench), on latch devices of the sub-ADC2 comparators, whose
-  internal nodes ring 0.01 to 0.05 V past the rails on the latch edges.
-- The threshold bench builds each sub-ADC network from kit devices in the
-  deck, whose switch sizes are not those of the sampler and mdac cells, and
-  drives the phases from buffered sources with the logic's edges instead of
-  the kit-cell generator.
-- RESETB must stay low for 1 us after power-up (section 2).
+- CI searches the comparator thresholds in stand-in networks (section 7.3).
+- The kit cells run from their netlists, which carry no junction areas, so
+  their inner nodes overshoot (cell_device_voltage_v up to 2.38 V).
+- A 100 us supply ramp of the whole front end was not simulated; a staircase
+  supply stood in for it.
+- The boost-capacitor fault is not drawn in the layout yet.

@@ -215,9 +215,10 @@ covers it.
    * - R19
      - LAT2 rose 45 ps after Q2P at ff_hot
      - costs margin
-     - one delay buffer behind the LAT2 gate
-     - row phase_gaps (smallest edge gap at least 0.2 ns): 0.25 ns at the
-       fastest crossing
+     - one delay buffer behind the LAT2 gate, and LAT2 gated by the divider
+       state so that it no longer pulses when CK rises at the end of Q1
+     - rows phase_gaps (smallest edge gap at least 0.2 ns, 0.24 ns at the
+       fastest crossing) and lat2_quiet
    * - R20
      - kit cells simulated without junction areas
      - costs accuracy

@@ -72,6 +72,17 @@ every crossing. The smallest gap of any pair of edges is a row of the
 project's configuration (phase_gaps, at least 0.2 ns), 0.25 ns at ff, 1.71 V,
 85 C.
 
+2.5 LAT2 pulse at the end of Q1
+-------------------------------
+
+LAT2 was formed from CK and the inverse of Q2P, so it also rose when CK rose at
+the end of Q1, before Q2P had risen, and stayed high for 2.5 ns once the delay
+buffer of section 2.4 was in (threshold search, tt). D2 then changed in the
+last few hundred ps of Q1 and switched the stage-2 DAC 0.16 ns after the next
+stage had sampled. LAT2 is now also gated by the divider state and by CK two
+buffers late, and stays under 1 mV there at every corner and crossing run
+(phases bench, row lat2_quiet).
+
 3 Bias
 ======
 
@@ -371,3 +382,16 @@ Listing the kit cells with ``parasitics = "c"`` in the configuration left the
 phase generator on the kit's cell netlists (phases bench, identical edges), so
 the cell device voltages still come from netlists without junction areas
 (2.25 V at tt on the corners bench). This stays open.
+
+7.6 Summing-node holds with the real loads
+------------------------------------------
+
+With the drawn sampler and the real mdac in the stability bench, the operating
+point put the summing nodes 13.5 mV (tt) to 60 mV (ff_hot) off their transient
+values, and the bench gave no phase margin. The extracted sampler sinks 14 pA
+at X1 at tt, against 0.7 pA for the schematic, and more at 85 C, which the
+1 Gohm holds could not carry. Stiffer holds alone then moved the summing nodes
+with the 8 to 11 mV by which the operating point's output common mode differs
+from the transient's, and at ss_cold they let the operating point settle in a
+railed state. The summing-node holds are now 10 Mohm and follow only the
+differential output, and the amplifier nodes get running values as nodesets.

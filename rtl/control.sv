@@ -97,10 +97,12 @@ module control (
     // switch, because the latch reset kicks the preamp. D2 stays in the
     // comparator's SR stage through Q1. One delay buffer holds LAT2 at least
     // 0.2 ns behind the Q2P fall at the fastest crossing, where two gates
-    // alone left 45 ps.
+    // alone left 45 ps. The divider state and CK two buffers late keep LAT2
+    // low when CK rises at the end of Q1, before Q2P has risen: there CK alone
+    // let it pulse for 2.5 ns and change D2 at the end of Q1.
     sky130_fd_sc_hd__inv_1   u_lat2_int (.A(q2p_int), .Y(lat2_early));
     sky130_fd_sc_hd__clkdlybuf4s50_1 u_lat2_late (.A(lat2_early), .X(lat2_int));
-    sky130_fd_sc_hd__and2_2  u_lat2     (.A(lat2_int), .B(CK), .X(LAT2));
+    sky130_fd_sc_hd__and3_2  u_lat2     (.A(lat2_int), .B(chain_ck[1]), .C(divide), .X(LAT2));
 
     // ---------------------------------------------------------------------
     // Phase drivers

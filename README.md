@@ -10,10 +10,11 @@ capacitor ratio, and a phase generator of sky130_fd_sc_hd cells derives every
 phase from a 20 MHz clock.
 
 ```
-            +--------------------- sampler ------------------------------------+
+            +------------------ sampler (drawn in Magic) ------------------------+
  INP/INN -->| bootstrap x2 -> SM -> Cs,Cf (0.5 pF each/side) -- X1 -- Q3P       |
    50 ohm   |              -> SS -> C1a (+C1b) x2 ---------- Y1 -- Q3P       |
             +------|-----------------------------|-------------------|--------+
+                   | stage1_switches: amplify, DAC and Q4 switches (schematic)
                    | X1 on Q2                    | Y1 (crossed)      | DAC(D1) on Q2
                    v                             v                   |
                +-------+   RESP/RESN      comparator x2 -> D1 -------+
@@ -55,39 +56,65 @@ design (corners bench), on latch devices of the sub-ADC2 comparators. The
 planted faults (an SS switch sized for C1b, and a boost capacitor left off its
 node) both fail the path_difference row, as they must.
 
-## 2 Use
+## 2 Views
+
+The table below lists the views of the design and how far each is checked.
+
+| view | path | state |
+|---|---|---|
+| schematics | spice/ | every block, one subcircuit a file; the top level is spice/frontend.spice |
+| layout of the sampling network | layout/sampler.tcl | Magic script from the kit's generators; zero DRC errors (Magic and KLayout), LVS match, extracted with capacitance |
+| extracted sampler | build/extracted/sampler.spice | made by `make extract`, simulated in every bench |
+| logic | rtl/control.sv, spice/control.spice | kit cells; the SPICE netlist is generated and checked in CI |
+| real-number model | | not built yet |
+| logic bench, reset test, OpenROAD flow | | not built yet |
+
+## 3 Use
 
 Two commands set up and run everything on a machine with the kit under
-`$PDK_ROOT`, ngspice, Yosys and `signoff`:
+`$PDK_ROOT`, ngspice, Yosys, Magic, Netgen and `signoff`:
 
 | command | what it does |
 |---|---|
 | `make typ` | the main job: the whole front end at typical (24 conversions at 42.917 MHz), printing its figures |
-| `make test` | the test command: unit tests, the logic netlist check, then `signoff run` on the configuration and the pending list |
+| `make test` | the test command: unit tests, the logic netlist check, the sampler's layout, then `signoff run` on both configurations and the pending list |
 
-`make corners` runs the whole front end and the block benches at every corner,
-and `make netlist` rebuilds the kit-cell SPICE of the logic from
-rtl/control.sv. Both `make` targets install the Python packages of
+Other targets are listed below. Each installs the Python packages of
 requirements.txt where they are missing.
 
-## 3 Sign-off
+| target | what it does |
+|---|---|
+| `make corners` | the whole front end and the block benches at every locked corner, thresholds over 20 samples |
+| `make layout`, `make extract`, `make caps` | the sampler's GDS, its extracted netlist, and its extracted Cs/Cf |
+| `make crossings` | the block benches and the corners bench at the eight crossings of the supply, temperature and process ranges (doc/crossings.rst) |
+| `make mismatch` | path difference and capacitor ratios over 10 fixed-seed samples at tt (doc/mismatch.rst) |
+| `make threshold-network` | comparator thresholds in the real networks, 20 samples at each corner (doc/threshold_network.rst) |
+| `make sweep-bottom-plate` | the Y1 bottom-plate width at 19.2, 24 and 28.8 um (doc/sweep_bottom_plate.rst) |
+| `make netlist`, `make plots`, `make layout-png` | the logic's SPICE from rtl/control.sv, and the datasheet's plots |
+
+## 4 Sign-off
 
 The project is judged by `signoff`, a tool that the project needs and does not
-contain: `signoff run signoff/frontend.toml` runs every bench at tt, ss_cold
-and ff_hot, the comparator row over 20 fixed-seed mismatch samples, and the
-planted faults, and holds each figure to the locked limits in
-signoff/frontend.limits.toml. Its last line is the verdict. Only SIGNOFF PASS
+contain. `signoff run signoff/frontend.toml` runs every bench at tt, ss_cold
+and ff_hot, on the extracted sampler and the other blocks' schematics, and the
+comparator row over 20 fixed-seed mismatch samples. `signoff run
+signoff/sampler.toml` checks the drawn sampler (DRC, LVS, extraction), runs
+the path difference on it at every corner, and plants the two faults that it
+must catch (an SS switch sized for C1b in both views, and an input strap drawn
+over a comparator column). Each holds its figures to the locked limits in
+signoff/*.limits.toml. The last line of each is its verdict. Only SIGNOFF PASS
 is signed off; SIGNOFF OPEN means that everything that failed stands in
 signoff/pending.
 
-## 4 Layout of the repository
+## 5 Layout of the repository
 
 | folder | contents |
 |---|---|
 | spice/ | one hand-written subcircuit a file; control.spice is generated from rtl/control.sv |
+| layout/ | the Magic script that draws the sampler |
 | rtl/ | the logic, SystemVerilog of sky130_fd_sc_hd cells |
-| benches/ | plain ngspice decks, one for each bench |
-| arete/ | Python measurement code (reconstruction, residue, device voltages) and the netlister |
-| signoff/ | the configuration, the locked limits copy and the pending list |
+| benches/ | plain ngspice decks, one for each bench, and the configurations of the make targets outside CI |
+| arete/ | Python measurement code (reconstruction, residue, device voltages, tables) and the netlister |
+| signoff/ | the two configurations, the locked limits copies and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | datasheet, design review table, design failure notes |
+| doc/ | datasheet, design review table, design failure notes, generated tables, PNG plots |
