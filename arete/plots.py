@@ -56,14 +56,14 @@ def main(argv=None):
     applied = gain * 0.8 * np.sin(2 * np.pi * TYP_FREQUENCY * (instants + delay) + TYP_PHASE) + offset
     two_panels(applied, rebuilt, (rebuilt - applied) / reconstruct.LSB,
                ("applied differential input at the sampling instant (V)", "rebuilt input (V)", "error (LSB)"),
-               f"typ bench, tt, schematic: largest error {error / reconstruct.LSB:.2f} LSB",
+               f"typ bench, tt, extracted sampler: largest error {error / reconstruct.LSB:.2f} LSB",
                f"{args.out}/reconstruction_tt.png", bound=1)
 
     residue_error, residue_offset = residue.residue_error(residue.LEVELS, levels_d1, output)
     ideal = 2 * residue.LEVELS - levels_d1 * reconstruct.VREF
     two_panels(residue.LEVELS, output, (output - ideal - residue_offset) * 1e3,
                ("differential input (V)", "stage-1 residue (V)", "error, offset removed (mV)"),
-               f"residue bench, tt, schematic: largest error {residue_error * 1e3:.2f} mV",
+               f"residue bench, tt, extracted sampler: largest error {residue_error * 1e3:.2f} mV",
                f"{args.out}/residue_tt.png", bound=2)
     return 0
 

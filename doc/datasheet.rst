@@ -69,10 +69,14 @@ ss_cold), and after a reset pulse from the third conversion after its release
 3 Characteristics
 =================
 
-The table below gives the specification's rows at the corners tt (1.8 V,
-27 C), ss_cold (ss, 1.71 V, -40 C) and ff_hot (ff, 1.89 V, 85 C), from one
-whole ``signoff run signoff/frontend.toml``. The comparator figure is the
-worst of 20 fixed-seed mismatch samples at each corner.
+The table below gives the specification's rows and the project's own design
+rules at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, res and
+cap high) and ff_hot (ff, 1.89 V, 85 C, res and cap low), from one whole
+``signoff run`` of each configuration in this tree (CI run on a clean clone).
+Every bench runs the extracted sampler and the schematics of the other blocks.
+The comparator figure is the worst of 20 fixed-seed mismatch samples at each
+corner, searched in the stand-in networks of the threshold bench (section 7.3
+gives the search in the real networks).
 
 .. list-table::
    :header-rows: 1
@@ -85,39 +89,45 @@ worst of 20 fixed-seed mismatch samples at each corner.
      - bench
    * - rebuilt input error, 24 conversions at 42.917 MHz (LSB)
      - 1
-     - 0.18
+     - 0.31
      - (tt only)
      - (tt only)
      - typ
    * - rebuilt input error, 8 conversions at 43.75 MHz (LSB)
      - 1
-     - 0.18
-     - 0.31
-     - 0.38
+     - 0.28
+     - 0.40
+     - 0.40
      - corners
    * - sampled-voltage difference of the two paths (mV)
      - 10
-     - 0.41
-     - 0.67
-     - 0.34
+     - 1.26
+     - 1.19
+     - 1.39
+     - sampling (both configurations)
+   * - skew of the sub-ADC1 paths behind MDAC1 (ps)
+     - (none)
+     - 3.5, 5.3
+     - 3.0, 4.9
+     - 4.6, 6.3
      - sampling
-   * - stage-1 residue error, offset removed (mV)
+   * - stage-1 residue error, offset removed, 13 levels over +/-0.8 V (mV)
      - 2
-     - 0.66
-     - 0.62
-     - 0.86
+     - 0.11
+     - 0.13
+     - 0.26
      - residue
    * - opamp phase margin, worst of four loops (deg)
      - 60 min
-     - 70.2
-     - 72.4
-     - 70.2
+     - 68.4
+     - 71.1
+     - 68.2
      - stability
    * - comparator threshold error, worst of 20 samples (mV)
      - 80
-     - 27.8
-     - 19.0
-     - 55.4
+     - 29.3
+     - 22.3
+     - 41.0
      - threshold
    * - bias start-up after a 100 ns or 100 us ramp (us)
      - 2
@@ -125,28 +135,40 @@ worst of 20 fixed-seed mismatch samples at each corner.
      - 0.55
      - 0.30
      - startup
+   * - wrong conversions after the first two, RESETB tied high, and after a reset pulse
+     - 0
+     - (ss_cold only)
+     - 0, 0
+     - (ss_cold only)
+     - powerup
    * - supply current (mA)
      - 2.8 at tt
-     - 1.70
-     - 1.01
-     - 2.68
+     - 1.73
+     - 1.03
+     - 2.72
      - typ, corners
    * - output common mode of the first recorded conversion, error (mV)
      - (none)
-     - 15.4
-     - 36.9
-     - 17.9
+     - 2.8
+     - 21.8
+     - 4.2
      - corners
+   * - smallest gap between phase edges (ns)
+     - 0.2 min
+     - 0.26
+     - 0.48
+     - 0.27
+     - phases
    * - worst own device voltage, Vgs, Vgd or Vds (V)
-     - 1.98 at ff_hot
-     - 1.895
-     - 1.935
-     - 1.991
-     - corners
+     - 1.98
+     - 1.88
+     - 1.83
+     - 1.97
+     - corners (sampling 1.95 at ff_hot, typ 1.88 at tt)
 
-At tt the opamp with its CMFB takes 1.37 mA (stability bench), each comparator
-about 67 uA with its bias current (threshold bench) and the logic 0.03 mA
-(typ bench).
+At tt the opamp with its CMFB takes 1.40 mA (stability bench) and the logic
+0.03 mA (typ bench). The kit cells' own devices reach 2.38 V in the corners
+bench, from netlists without junction areas (section 8).
 
 4 Timing
 ========
@@ -155,7 +177,7 @@ One conversion takes two CK periods: Q1 (stage 1 tracks the input on Q3, then
 sub-ADC1 resolves on Q4) and Q2 (MDAC1 amplifies while stage 2 tracks). The
 phase generator is built of kit cells and its edges depend on the corner. The
 table below gives the spacings that the design relies on, from the phases
-bench at each corner.
+bench at each corner in the CI run of this tree.
 
 .. list-table::
    :header-rows: 1
@@ -168,52 +190,53 @@ bench at each corner.
    * - non-overlap, Q2 fall to Q1 rise
      - 1 to 3
      - 1.38
-     - 1.95
-     - 1.16
+     - 1.92
+     - 1.19
    * - non-overlap, Q1 fall to Q2 rise
      - 1 to 3
-     - 1.43
-     - 1.97
-     - 1.22
+     - 1.45
+     - 2.00
+     - 1.20
    * - Q3 fall after Q3P fall (bottom-plate sampling)
      - about 0.5
-     - 0.47
-     - 0.51
-     - 0.38
+     - 0.44
+     - 0.53
+     - 0.40
    * - Q4 rise after Q3 fall
      - over 0
      - 1.16
-     - 1.59
-     - 1.01
+     - 1.58
+     - 0.99
    * - Q4 fall after LAT1 rise
      - at least 1
-     - 1.65
-     - 2.10
-     - 1.43
-   * - Q2 fall after Q2P fall
-     - about 0.5
-     - 0.38
-     - 0.45
-     - 0.31
-   * - QZ fall before Q1 rise
-     - over 0
-     - 0.35
-     - 0.72
-     - 0.40
+     - 1.67
+     - 2.11
+     - 1.36
    * - Q2 rise after Q4 fall
      - at least 0.2
      - 0.26
-     - 0.47
-     - 0.28
+     - 0.49
+     - 0.27
+   * - Q2 fall after Q2P fall
+     - about 0.5
+     - 0.37
+     - 0.48
+     - 0.31
    * - LAT2 rise after Q2P fall
      - at least 0.2
-     - 0.43
-     - 0.62
-     - 0.35
+     - 0.47
+     - 0.66
+     - 0.38
+   * - QZ fall before Q1 rise
+     - over 0
+     - 0.42
+     - 0.61
+     - 0.41
 
 The smallest of these gaps is a row of the project's configuration
 (phase_gaps, at least 0.2 ns). Over the crossings of the supply, temperature
-and process ranges it is 0.25 ns, at ff, 1.71 V, 85 C (section 7).
+and process ranges it is 0.22 ns, at fs, 1.8 V, 27 C (phases bench, section
+7). LAT2 stays under 1 mV while CK rises at the end of Q1 (row lat2_quiet).
 
 LAT1 rises with the CK edge that ends the Q1 half and falls with the end of
 Q2. LAT2 rises one delay buffer after the Q2P fall and falls at the CK fall inside Q1, while Y2 is
@@ -289,7 +312,8 @@ On the extracted sampler Cs/Cf is 1.00008 on each side (``make caps``), with
 
 The first plot shows the rebuilt input of the typ bench at tt and its error
 against the applied sine; the second the stage-1 residue of the residue bench
-at tt and its error (``make plots``).
+at tt and its error. Both were drawn by arete/plots.py from the records of the
+CI run of this tree, with the extracted sampler (``make plots`` reruns them).
 
 .. image:: reconstruction_tt.png
 
@@ -316,6 +340,17 @@ and 27 C, ss at 1.71 V and -40 C with res and cap low, and ff at 1.89 V and
 85 C with res and cap high.
 
 .. include:: crossings.rst
+
+Every specification row holds at every crossing. The design rule on device
+voltages does not: the corners bench puts 2.079 V (ss, 1.71 V, -40 C, res and
+cap low) and 2.051 V (sf, 1.8 V, 27 C) across the gate and drain of the Cf
+output switch xmcfpn, and 1.981 V across a set-reset device of a sub-ADC1
+comparator at ss, 1.89 V, -40 C. These stand open in signoff/pending. The
+whole front end at ss, 1.71 V, -40 C with res and cap low rebuilds its input to
+0.93 LSB, the smallest margin of any corner. The threshold search with no
+mismatch gave 1.17 mV at every crossing (run logs of the threshold bench; the
+row printed no value, because signoff took a figure that small for one that
+lacks its unit, and the bench now declares it as printed).
 
 7.2 Mismatch of the sampling paths
 ----------------------------------

@@ -217,8 +217,8 @@ covers it.
      - costs margin
      - one delay buffer behind the LAT2 gate, and LAT2 gated by the divider
        state so that it no longer pulses when CK rises at the end of Q1
-     - rows phase_gaps (smallest edge gap at least 0.2 ns, 0.24 ns at the
-       fastest crossing) and lat2_quiet
+     - rows phase_gaps (smallest edge gap at least 0.2 ns, 0.22 ns over the
+       crossings) and lat2_quiet
    * - R20
      - kit cells simulated without junction areas
      - costs accuracy
@@ -234,3 +234,28 @@ covers it.
        transmission gate
      - typ, corners and residue give no figure unless the top plates end
        within 1 mV of RESP/RESN (pytest covers the check)
+
+4 Failing crossings
+===================
+
+The crossings of the specification's ranges were run once outside CI
+(``make crossings``, datasheet section 7.1). The cases below failed a design
+rule there, with no specification row missed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - crossing
+     - failing case
+     - state
+   * - ss, 1.71 V, -40 C, res and cap low; sf, 1.8 V, 27 C
+     - 2.079 and 2.051 V across the gate and drain of the Cf output switch
+       xmcfpn (corners bench)
+     - open (signoff/pending: crossing_device_voltage); the cause is not
+       found yet
+   * - ss, 1.89 V, -40 C
+     - 1.981 V across a set-reset device of a sub-ADC1 comparator (corners
+       bench)
+     - open (signoff/pending: crossing_device_voltage)
+

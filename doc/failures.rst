@@ -69,8 +69,8 @@ LAT2 rose 45 ps after Q2P fell at ff_hot and 34 ps at ff, 1.89 V, -40 C
 (phases bench), because it came from Q2P's own logic through two gates. One
 delay buffer behind the inverter now holds it 0.34 ns or more behind Q2P at
 every crossing. The smallest gap of any pair of edges is a row of the
-project's configuration (phase_gaps, at least 0.2 ns), 0.25 ns at ff, 1.71 V,
-85 C.
+project's configuration (phase_gaps, at least 0.2 ns), 0.22 ns at fs, 1.8 V,
+27 C.
 
 2.5 LAT2 pulse at the end of Q1
 -------------------------------
@@ -225,16 +225,18 @@ across one device, corners bench, ff_hot). Swapping the series order did not
 help. The stage is now a pair of weak cross-coupled inverters that the latch
 outputs override through NMOS devices, with no series stack.
 
-5.6 Latch nodes past the rails (open)
--------------------------------------
+5.6 Latch nodes past the rails
+------------------------------
 
-LATB, LATP and LATN of the sub-ADC2 comparators still ring 0.01 to 0.05 V past
-the rails on the latch edges, and eight latch devices see 1.981 to 1.991 V at
-ff_hot against the 1.98 V rule (corners bench). The LAT2 line itself rises
-0.05 V above VDDD. An LAT inverter of half width slowed LATB and lowered the
-worst figure to 1.983 V, with the set devices then the worst (corners bench,
-ff_hot, trial copy); it was not kept, because the rule was still missed and
-the threshold run would have had to be repeated. Not fixed yet.
+LATB, LATP and LATN of the sub-ADC2 comparators rang 0.01 to 0.1 V past the
+rails on the latch edges, and a reset device saw 1.997 V at ff_hot against the
+1.98 V rule (corners bench). When LAT falls, LATB rises and the reset devices
+pull the high latch node down so fast that its fall couples the low node 0.1 V
+below VSS. A 35 fF MOS capacitor on LATB slows the reset, and the worst device
+now sees 1.971 V at ff_hot (corners bench, CI run). A weaker LATB pull-up did
+the same but raised the rebuilt input error at ff_hot from 0.2 to 0.4 LSB, so
+it was not kept. At ss, 1.89 V, -40 C a set-reset device still sees 1.981 V
+(crossings, open).
 
 6 Sampler and bootstrap
 =======================

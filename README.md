@@ -26,35 +26,42 @@ phase from a 20 MHz clock.
 ## 1 Results
 
 The table below gives every row of the specification with its worst figure
-over the corners tt, ss_cold and ff_hot, from one whole `signoff run
-signoff/frontend.toml` of this tree (verdict SIGNOFF OPEN). Every transistor
-figure comes from the schematic, because no block is drawn yet. The rows of
-the real-number model, the logic bench and the flow are not built yet. Limits
-are the specification's.
+over the corners tt, ss_cold and ff_hot, from one whole `signoff run` of
+signoff/frontend.toml and of signoff/sampler.toml on a clean clone of this
+tree (verdicts @VERDICT_F@ and @VERDICT_S@). The sampling network is drawn, and
+every transistor bench runs its extracted netlist with the other blocks'
+schematics, so "extracted" below means the extracted sampler in that circuit.
+The rows of the real-number model, the logic bench and the flow are not built
+yet. Limits are the specification's.
 
 | row | limit | figure | corner | from | run |
 |---|---|---|---|---|---|
-| path_difference | at most 10 mV | 0.67 mV (tt 0.41, ff_hot 0.34) | ss_cold | schematic | sampling bench |
-| residue_error | at most 2 mV | 0.86 mV (tt 0.66, ss_cold 0.62) | ff_hot | schematic | residue bench |
-| phase_margin | at least 60 deg | 70.2 deg (ss_cold 72.4) | ff_hot | schematic | stability bench |
-| comparator_threshold | at most 80 mV | 55.4 mV (tt 27.8, ss_cold 19.0), 20 samples | ff_hot | schematic | threshold bench |
-| supply_current | at most 2.8 mA | 1.70 mA | tt | schematic | typ bench |
+| path_difference | at most 10 mV | 1.39 mV (tt 1.26, ss_cold 1.19) | ff_hot | extracted | sampling bench, both configurations |
+| residue_error | at most 2 mV | 0.26 mV (tt 0.11, ss_cold 0.13) | ff_hot | extracted | residue bench |
+| phase_margin | at least 60 deg | 68.2 deg (tt 68.4, ss_cold 71.1) | ff_hot | extracted | stability bench |
+| comparator_threshold | at most 80 mV | 41.0 mV (tt 29.3, ss_cold 22.3), 20 samples | ff_hot | schematic (stand-in networks) | threshold bench |
+| supply_current | at most 2.8 mA | 1.73 mA | tt | extracted | typ bench |
 | sndr | at least 55 dB | not built |  | model | pending |
 | model_agreement | at most 1 mV | not built |  | model | pending |
-| function_typical | at most 1 LSB | 0.18 LSB | tt | schematic | typ bench |
-| function_corners | at most 1 LSB | 0.38 LSB (tt 0.18, ss_cold 0.31) | ff_hot | schematic | corners bench |
+| function_typical | at most 1 LSB | 0.31 LSB | tt | extracted | typ bench |
+| function_corners | at most 1 LSB | 0.40 LSB (tt 0.28, ff_hot 0.40) | ss_cold | extracted | corners bench |
 | startup | at most 2 us | 0.55 us (tt 0.38, ff_hot 0.30) | ss_cold | schematic | startup bench |
 | logic_bench, logic_reset | 0 | not built |  |  | pending |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | not built |  |  | pending |
-| path_difference_stretch (stretch) | at most 4 mV | 0.67 mV | ss_cold | schematic | sampling bench |
+| path_difference_stretch (stretch) | at most 4 mV | 1.39 mV | ff_hot | extracted | sampling bench |
 | sfdr (stretch) | at least 70 dB | not built |  | model | pending |
 
-Every part not built yet, and every figure that misses its own design rule,
-stands in [signoff/pending](signoff/pending) with its reason. Among those,
-the worst device voltage at ff_hot is 1.991 V against the 1.98 V rule of the
-design (corners bench), on latch devices of the sub-ADC2 comparators. The
-planted faults (an SS switch sized for C1b, and a boost capacitor left off its
-node) both fail the path_difference row, as they must.
+The drawn sampler (signoff/sampler.toml) has zero DRC errors in Magic and
+KLayout and matches its schematic in LVS, and both planted faults (an SS switch
+sized for C1b in both views, and an input strap drawn over a comparator column)
+fail its path_difference row. The project's own rows hold at every corner: the
+worst device voltage is 1.97 V at ff_hot against the design rule of 1.98 V
+(corners bench), the smallest gap between phase edges is 0.26 ns (0.22 ns over
+the crossings), and the front end comes up right with RESETB tied high and
+after a reset pulse (power-up bench, ss_cold). Every part not built yet stands
+in [signoff/pending](signoff/pending) with its reason, among them the
+threshold search in the real networks, which runs outside CI (38.5, 35.5 and
+52.5 mV at tt, ss_cold and ff_hot).
 
 ## 2 Views
 
