@@ -130,9 +130,10 @@ Two more cases were found by reading the plan and the specification.
    * - 1
      - the residue row is judged on the schematic, so 2 fF of routing across
        Cf (2.4 mV of residue error at 0.2 V) would ship
-     - holds for the plan; not built yet, because the sampler is not drawn
-     - residue bench on the extracted sampler at every corner, to come with
-       the layout (signoff/pending: residue_extracted)
+     - fixed: the sampler is drawn and the residue bench runs its extracted
+       netlist
+     - residue bench on the extracted sampler at every corner (0.11 to
+       0.26 mV in the CI run)
    * - 2
      - the model has no tracking distortion, so a -55 dBc third harmonic
        common to both paths passes every row but SNDR would be 54.1 dB

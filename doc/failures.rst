@@ -93,17 +93,16 @@ The constant-gm core gives 19.8 uA to the opamp at tt, 13.3 uA at ss_cold and
 29.3 uA at ff_hot (start-up bench). The opamp and comparators were designed and
 checked with this spread through the real bias block.
 
-3.2 Dead state of the core (open)
----------------------------------
+3.2 Dead state of the core
+--------------------------
 
 The operating point of a bench can find the zero-current state of the core.
 The start-up bench shows the core leaving it within 0.55 us of either supply
-ramp. If RESETB were released before that, the opamp would leave reset without
-current and its common-mode loop can latch with the outputs at the rail
-(stability bench, ss_cold, before the nodeset was added). The whole-circuit
-benches start the core in its running state with a nodeset, and RESETB must
-stay low for 1 us after the supply is up. A design fix (a steering range over
-half the tail current, or an output common-mode clamp) is not made yet.
+ramp. Released before that, the opamp stayed at the rail until its own bias
+line had settled, which section 4.8 traced and fixed: with RESETB tied high
+through a 100 ns ramp the codes are right from the third conversion after the
+bias runs (power-up bench, ss_cold). The block benches still start the core in
+its running state with a nodeset.
 
 4 Opamp
 =======

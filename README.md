@@ -28,7 +28,7 @@ phase from a 20 MHz clock.
 The table below gives every row of the specification with its worst figure
 over the corners tt, ss_cold and ff_hot, from one whole `signoff run` of
 signoff/frontend.toml and of signoff/sampler.toml on a clean clone of this
-tree (verdicts @VERDICT_F@ and @VERDICT_S@). The sampling network is drawn, and
+tree (verdicts SIGNOFF OPEN and SIGNOFF PASS). The sampling network is drawn, and
 every transistor bench runs its extracted netlist with the other blocks'
 schematics, so "extracted" below means the extracted sampler in that circuit.
 The rows of the real-number model, the logic bench and the flow are not built
@@ -62,6 +62,24 @@ after a reset pulse (power-up bench, ss_cold). Every part not built yet stands
 in [signoff/pending](signoff/pending) with its reason, among them the
 threshold search in the real networks, which runs outside CI (38.5, 35.5 and
 52.5 mV at tt, ss_cold and ff_hot).
+
+The CI run above took 142 minutes of user CPU time (35 minutes on 8 shared
+cores), under the 180 minutes that a 2-core machine allows. The table below
+gives each bench's run time, summed over its runs in that CI run as wall time
+per single-threaded run. The machine was shared with other runs, so these are
+upper bounds (211 minutes in all against the 142 measured).
+
+| bench | what it measures | runs | minutes |
+|---|---|---|---|
+| threshold | comparator thresholds, stand-in networks, 8-step bisection | 60 | 78.7 |
+| residue | stage-1 residue at 13 levels, whole front end | 3 | 51.6 |
+| stability | loop gain of both amplify configurations with real loads | 3 | 27.7 |
+| sampling | path difference and device voltages, extracted sampler | 3 | 22.2 |
+| corners | whole front end, 8 conversions at 43.75 MHz | 3 | 10.3 |
+| typ | whole front end, 24 conversions at 42.917 MHz | 1 | 7.6 |
+| sampling (sampler.toml) | path difference on the drawn cell, and 2 planted faults | 3 + 6 | 5.9 + faults |
+| powerup | 100 ns supply ramp with RESETB high, reset pulse | 1 | 4.9 |
+| phases, startup | edges of the phase generator, bias start-up | 3 + 3 | 2.5 |
 
 ## 2 Views
 
