@@ -384,6 +384,19 @@ proc band {name term x} {
     expr {([lindex $b 0] + [lindex $b 1])/2.0}
 }
 
+# Column beside a device for its A or B strap: x of the column, y of the strap
+proc column {name term offset} {
+    set d $::dev($name)
+    set x [dict get $d x]
+    set xs [dict get $d xs]
+    if {$term eq "A"} {
+        set j [expr {$x-$xs-1.45}]
+        return [list $j [band $name A $j]]
+    }
+    set j [expr {$x+$xs+$offset}]
+    list $j [band $name B [expr {$j+0.4}]]
+}
+
 # PMOS terminal down to a track in metal1 (A, B, G gate, R ring)
 proc pdown {name term net} {
     set d $::dev($name)
@@ -393,13 +406,7 @@ proc pdown {name term net} {
     set yt [ty $net]
     switch $term {
         A - B {
-            if {$term eq "A"} {
-                set j [expr {$x-$xs-1.45}]
-                set yb [band $name A $j]
-            } else {
-                set j [expr {$x+$xs+1.5}]
-                set yb [band $name B [expr {$j+0.4}]]
-            }
+            lassign [column $name $term 1.5] j yb
             via12 $j [expr {$yb-0.2}] [expr {$j+0.4}] [expr {$yb+0.2}]
             rect metal1 $j $yt [expr {$j+0.4}] $yb
         }
@@ -425,13 +432,7 @@ proc nup {name term net} {
     set yt [ty $net]
     switch $term {
         A - B {
-            if {$term eq "A"} {
-                set j [expr {$x-$xs-1.45}]
-                set yb [band $name A $j]
-            } else {
-                set j [expr {$x+$xs+1.55}]
-                set yb [band $name B [expr {$j+0.4}]]
-            }
+            lassign [column $name $term 1.55] j yb
             via23 $j [expr {$yb-0.2}] [expr {$j+0.4}] [expr {$yb+0.2}]
         }
         G {
