@@ -239,9 +239,10 @@ and process ranges it is 0.22 ns, at fs, 1.8 V, 27 C (phases bench, section
 7). LAT2 stays under 1 mV while CK rises at the end of Q1 (row lat2_quiet).
 
 LAT1 rises with the CK edge that ends the Q1 half and falls with the end of
-Q2. LAT2 rises one delay buffer after the Q2P fall and falls at the CK fall inside Q1, while Y2 is
-still held by its reset switch, because the latch reset kicks the preamp
-outputs. D1 and D2 are held by the comparators' set-reset stages until the next
+Q2. LAT2 rises one delay buffer after the Q2P fall and falls two buffers after
+the CK fall inside Q1, while Y2 is still held by its reset switch, because the
+latch reset kicks the preamp outputs. The divider state keeps LAT2 low when CK
+rises at the end of Q1. D1 and D2 are held by the comparators' set-reset stages until the next
 decision, so the decoders and the outputs see them through the whole amplify
 phase. QZ clears the opamp inputs to VCMI for 0.4 to 0.5 ns in each
 non-overlap gap.
@@ -283,8 +284,8 @@ Each comparator has a low-Vt PMOS preamp with 20 kohm loads (gain 4 to 5), a
 regenerative latch that LAT resets, and a ratioed set-reset stage that holds
 the decision. A 35 fF MOS capacitor slows the internal latch clock, because a
 fast reset kicked the latch nodes 0.1 V below VSS and put 1.997 V across a
-reset device at ff_hot. The thresholds come from C1b/C1a = 1/4, with C1a built of four
-25 fF units. The logic (rtl/control.sv, 62 kit cells) divides CK by two,
+reset device at ff_hot. The thresholds come from C1b/C1a = 1/4, with C1a
+built of four 25 fF units. The logic (rtl/control.sv, 62 kit cells) divides CK by two,
 generates non-overlapping phases from delay-buffer chains, and decodes one DAC
 switch for each amplify phase. Sub-ADC1's preamp inputs are crossed at the top
 level, so one decoder serves both stages.
