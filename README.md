@@ -61,7 +61,7 @@ the crossings), and the front end comes up right with RESETB tied high and
 after a reset pulse (power-up bench, ss_cold). Every part not built yet stands
 in [signoff/pending](signoff/pending) with its reason, among them the
 threshold search in the real networks, which runs outside CI (38.5, 35.5 and
-52.5 mV at tt, ss_cold and ff_hot).
+31.5 mV at tt, ss_cold and ff_hot).
 
 The CI run above took 142 minutes of user CPU time (35 minutes on 8 shared
 cores), under the 180 minutes that a 2-core machine allows. The table below
