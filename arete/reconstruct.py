@@ -82,12 +82,17 @@ def read_record(path, start, count, vdd, period=100e-9):
     d2 = code("d2h", "d2l", starts + 1.45 * period)
     at = starts + 1.498 * period
     residue2 = waves.sample(table["resp"], at) - waves.sample(table["resn"], at)
-    late = starts + 1.49 * period
-    follow = max(np.max(np.abs(waves.sample(table[out], late) - waves.sample(table[top], late)))
+    return d1, d2, residue2, load_follow(table, starts + 1.49 * period)
+
+
+def load_follow(table, at):
+    """Largest distance (V) of the next stage's top plates from RESP/RESN at
+    the given instants; over 1 mV the load is not connected as in use."""
+    follow = max(np.max(np.abs(waves.sample(table[out], at) - waves.sample(table[top], at)))
                  for out, top in (("resp", "topp"), ("resn", "topn")))
     if not follow <= LOAD_FOLLOW:
         raise RecordError(f"next-stage top plates end {follow * 1e3:.2f} mV from RESP/RESN, over 1 mV")
-    return d1, d2, residue2, follow
+    return follow
 
 
 def main(argv=None):

@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 from arete import waves
-from arete.reconstruct import LOAD_FOLLOW, VREF, RecordError, code_value
+from arete.reconstruct import VREF, code_value, load_follow
 
 LEVELS = np.linspace(-0.8, 0.8, 13)
 FULL_SCALE_STEP = 0.8
@@ -71,12 +71,7 @@ def read_levels(path, start, vdd, stride=2, period=PERIOD):
     def differential(at):
         return waves.sample(table["resp"], at) - waves.sample(table["resn"], at)
 
-    late = starts + 0.49 * period
-    follow = max(np.max(np.abs(waves.sample(table[out], late) - waves.sample(table[top], late)))
-                 for out, top in (("resp", "topp"), ("resn", "topn")))
-    if not follow <= LOAD_FOLLOW:
-        raise RecordError(f"next-stage top plates end {follow * 1e3:.2f} mV from RESP/RESN, over 1 mV")
-    return d1, differential(end), differential(begin), follow
+    return d1, differential(end), differential(begin), load_follow(table, starts + 0.49 * period)
 
 
 def main(argv=None):
