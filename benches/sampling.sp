@@ -158,7 +158,6 @@ let theta = 2*pi*0.375*idx
 let applied = 0.8
 let delta   = 0.01
 let level   = applied*sin(theta)
-let pick    = vector(8)
 compose pick values 9 10 11 10 9 12 13 12
 
 let vx  = vector(8)*0
