@@ -28,12 +28,13 @@ def input_sequence(levels=LEVELS):
     return sequence
 
 
-def pwl_lines(levels=LEVELS, common=0.9):
-    """PWL sources for INP and INN; each level is applied 30 ns before its conversion."""
+def pwl_sources(sequence, common=0.9, first=FIRST_CONVERSION, period=PERIOD):
+    """PWL sources for INP and INN, one differential level a conversion, each
+    applied 30 ns before its conversion starts."""
     points = {"inp": [], "inn": []}
     previous = None
-    for index, level in enumerate(input_sequence(levels)):
-        change = FIRST_CONVERSION + index * PERIOD - SETUP
+    for index, level in enumerate(sequence):
+        change = first + index * period - SETUP
         for name, sign in (("inp", 1), ("inn", -1)):
             value = common + sign * level / 2
             if previous is None:
@@ -47,6 +48,11 @@ def pwl_lines(levels=LEVELS, common=0.9):
         lines += [f"+ {time * 1e9:.1f}n {value:.5f}" for time, value in points[name]]
         lines.append("+ )")
     return lines
+
+
+def pwl_lines(levels=LEVELS, common=0.9):
+    """Input sources of the residue bench."""
+    return pwl_sources(input_sequence(levels), common)
 
 
 def residue_error(vin, d1, residue, gain=2.0):
