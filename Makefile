@@ -9,7 +9,8 @@ KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 CORNERS  := tt,ss_cold,ff_hot
 CROSSINGS := ss_hot_1v71,ss_cold_1v89,ff_hot_1v71,ff_cold_1v89,sf_typ,fs_typ,ss_cold_rc_low,ff_hot_rc_high
 
-.PHONY: all deps typ corners crossings mismatch sweep-bottom-plate threshold-network test unit netlist check-netlist signoff plots clean
+.PHONY: all deps typ corners crossings mismatch sweep-bottom-plate threshold-network test unit netlist check-netlist signoff plots clean \
+        model sndr logic flow datasheet path-frequency
 
 all: test
 
@@ -84,6 +85,56 @@ mismatch: deps
 	signoff sim benches/mismatch.toml sampling capratio --corner tt --samples 10 --out build/mismatch; \
 	$(PYTHON) -m arete.tables build/mismatch/spec/values.csv --source "make mismatch" \
 	    --title "Sampling paths over 10 mismatch samples at tt, seeds 1 to 10, extracted sampler" > doc/mismatch.rst
+
+# ------------------------------------------------------------------------------
+# Model, logic and flow
+# ------------------------------------------------------------------------------
+
+# The fit at every corner; the parameters go to the datasheet, and the
+# spectrum of the corner with the lowest SNDR is plotted.
+model: deps
+	signoff sim $(CONFIG) model --corner $(CORNERS) --out build/model
+	$(PYTHON) -m arete.datasheet model build/model --out doc
+
+SNDR_PARAMS ?= tests/cases/model_realistic.txt
+SNDR_DIR    ?= build/sndr
+MODEL_SV    := model/frontend_model.sv model/sndr_tb.sv
+
+# The C++ is built at -O0: the record runs in well under a second, and this
+# saves about a quarter of the compile time.
+$(SNDR_DIR)/obj/sndr_tb: $(MODEL_SV)
+	mkdir -p $(SNDR_DIR)/obj
+	verilator --binary --timing -O1 --build-jobs 1 --top-module sndr_tb -Mdir $(SNDR_DIR)/obj -o sndr_tb \
+	    -MAKEFLAGS "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0" $(MODEL_SV)
+
+sndr: deps $(SNDR_DIR)/obj/sndr_tb
+	$(SNDR_DIR)/obj/sndr_tb +params=$(SNDR_PARAMS) +seed=1 +samples=1024 +cycles=307 +out=$(SNDR_DIR)/codes.txt
+	$(PYTHON) -m arete.spectrum $(SNDR_DIR)/codes.txt --cycles 307 --samples 1024 --plot $(SNDR_DIR)/spectrum.png
+
+logic:
+	mkdir -p build/logic
+	SIGNOFF_DIR=build/logic bash benches/logic/run.sh
+
+flow:
+	mkdir -p build/flow
+	SIGNOFF_DIR=$(CURDIR)/build/flow bash flow/run.sh
+
+# Path difference of the sampling bench at tt, at every input frequency that
+# keeps its samples 3/8 of a cycle apart, up to 80 MHz
+FREQUENCIES := 3.75e6,13.75e6,23.75e6,33.75e6,43.75e6,53.75e6,63.75e6,73.75e6
+
+path-frequency: deps
+	signoff sim $(CONFIG) sampling --corner tt --at fin=$(FREQUENCIES) --out build/pathfreq
+	$(PYTHON) -m arete.plots --path-frequency build/pathfreq/spec/values.csv --out doc
+
+# The datasheet from the last whole signoff run of each configuration (make
+# test or signoff run), the model tables of make model and signoff/pending
+RUN_NAME ?= the last whole signoff run of this tree
+
+datasheet: deps
+	$(PYTHON) -m arete.plots --thresholds build/signoff/frontend/spec/values.csv --out doc
+	$(PYTHON) -m arete.datasheet sheet --run build/signoff/frontend --sampler-run build/signoff/sampler \
+	    --run-name "$(RUN_NAME)"
 
 signoff: deps
 	signoff run $(CONFIG)
