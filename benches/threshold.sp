@@ -193,10 +193,10 @@ set lo2l = -0.5
 set hi2l = 0.1
 set dead2l = 0
 
-* bisection, one conversion of each comparator per transient; eight steps
-* leave a 2.3 mV interval, far inside the 80 mV limit
+* bisection, one conversion of each comparator per transient; seven steps
+* leave a 4.7 mV interval, far inside the 80 mV limit
 set step = 0
-repeat 8
+repeat 7
 
   let mid = ($lo1h + $hi1h)/2
   set m1h = "$&mid"
