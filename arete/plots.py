@@ -2,7 +2,8 @@
 # plots.py    Datasheet plots from bench records
 # ------------------------------------------------------------------------------
 """Draw the datasheet's plots from the records that the typ and residue benches
-leave in their run folders."""
+leave in their run folders, and from the values of the path-difference sweep
+over input frequency and of the comparator mismatch run."""
 
 import argparse
 import sys
@@ -10,6 +11,7 @@ import sys
 import numpy as np
 
 from arete import reconstruct, residue
+from arete.tables import read_values
 
 TYP_FREQUENCY = 103 / 2.4e-6
 TYP_PHASE = 3.8830085198
@@ -37,13 +39,77 @@ def two_panels(x, upper, lower, labels, title, path, bound=None):
     figure.savefig(path, dpi=90)
 
 
+def one_panel(path, title, xlabel, ylabel, series, bounds=()):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6, 3.2))
+    for label, x, y, style in series:
+        axes.plot(x, y, style, markersize=4, label=label)
+    for value, label in bounds:
+        axes.axhline(value, color="r", linewidth=0.8, linestyle="--")
+        axes.annotate(label, (axes.get_xlim()[0], value), fontsize=7, va="bottom")
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.grid(True, alpha=0.3)
+    if len(series) > 1:
+        axes.legend(fontsize=7)
+    axes.set_title(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def path_frequency(values_path, out):
+    """Path difference of the sampling bench against its input frequency."""
+    points = []
+    for row, where, value, _, _ in read_values(values_path):
+        words = dict(word.split("=", 1) for word in where.split()[1:] if "=" in word)
+        if row == "path_difference" and "fin" in words:
+            points.append((float(words["fin"]) / 1e6, value))
+    if len(points) < 2:
+        raise ValueError(f"{values_path}: fewer than two path-difference frequencies")
+    points.sort()
+    frequency, difference = (np.array(column) for column in zip(*points))
+    one_panel(f"{out}/path_frequency_tt.png",
+              "sampling bench, tt, extracted sampler, full-scale sine",
+              "input frequency (MHz)", "path difference (mV)",
+              [("", frequency, difference, "o-")], bounds=((10, "limit 10 mV"), (4, "stretch 4 mV")))
+
+
+def threshold_spread(values_path, out):
+    """Comparator threshold error of every mismatch sample at each corner."""
+    found = {}
+    for row, where, value, _, _ in read_values(values_path):
+        if row == "comparator_threshold":
+            found.setdefault(where.split()[0], []).append(value)
+    if not found:
+        raise ValueError(f"{values_path}: no comparator_threshold values")
+    series = [(f"{corner}, {len(errors)} samples", np.arange(1, len(errors) + 1), np.array(errors), "o")
+              for corner, errors in found.items()]
+    one_panel(f"{out}/threshold_spread.png",
+              "threshold bench: worst comparator of each mismatch sample",
+              "sample", "threshold error (mV)", series, bounds=((80, "limit 80 mV"),))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--typ", required=True, help="record.txt of the typ bench at tt")
-    parser.add_argument("--residue", required=True, help="record.txt of the residue bench at tt")
+    parser.add_argument("--typ", help="record.txt of the typ bench at tt")
+    parser.add_argument("--residue", help="record.txt of the residue bench at tt")
+    parser.add_argument("--path-frequency", help="values.csv of the sampling bench over fin")
+    parser.add_argument("--thresholds", help="values.csv of a run with the comparator mismatch samples")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args(argv)
+    if not (args.typ and args.residue) and not args.path_frequency and not args.thresholds:
+        parser.error("give --typ and --residue, --path-frequency or --thresholds")
     try:
+        if args.path_frequency:
+            path_frequency(args.path_frequency, args.out)
+        if args.thresholds:
+            threshold_spread(args.thresholds, args.out)
+        if not (args.typ and args.residue):
+            return 0
         d1, d2, residue2, _ = reconstruct.read_record(args.typ, 310e-9, 24, 1.8)
         levels_d1, output, _, _ = residue.read_levels(args.residue, 410e-9, 1.8)
     except (OSError, ValueError) as error:

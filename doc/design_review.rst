@@ -137,10 +137,12 @@ Two more cases were found by reading the plan and the specification.
    * - 2
      - the model has no tracking distortion, so a -55 dBc third harmonic
        common to both paths passes every row but SNDR would be 54.1 dB
-     - holds for the plan; not built yet, because the model is not built
-     - second- and third-order tracking terms fitted from the MDAC1 samples
-       of the sampling bench, to come with the model
-       (signoff/pending: model_distortion)
+     - fixed: the model's MDAC1 path delay moves with the input
+       (tau_m + tau1 v + tau2 v^2), which gives the second and third
+       harmonics of tracking
+     - model bench at every corner: tau1 and tau2 are fitted from eight
+       samples of a full-scale 43.75 MHz sine on the extracted sampler, and
+       the model's SFDR is printed (stretch row sfdr)
 
 3 Findings on the first cut
 ===========================
@@ -240,7 +242,7 @@ covers it.
 ===================
 
 The crossings of the specification's ranges were run once outside CI
-(``make crossings``, datasheet section 7.1). The cases below failed a design
+(``make crossings``, datasheet section 8.1). The cases below failed a design
 rule there, with no specification row missed.
 
 .. list-table::
@@ -260,3 +262,54 @@ rule there, with no specification row missed.
        bench)
      - open (signoff/pending: crossing_device_voltage)
 
+
+5 Review of the model, logic and flow
+=====================================
+
+The output register, the logic testbench and reset test, the OpenROAD flow and
+the model with its fitting bench were reviewed against the specification and
+the changed plan by reading, and with short Icarus, yosys and Python runs on
+copies (no ngspice). The table below keeps each finding with its fix and the
+run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - M1
+     - the reset test watched the outputs from four conversions after the
+       release, so an output register with its reset removed still gave
+       0 unknown outputs
+     - medium
+     - the outputs are watched over six conversions from the release
+     - logic bench (reset test); the copy with no reset gives 2
+   * - M2
+     - LAT1 rises as soon as RESETB is released, so the number of DCLK words
+       before the first sample's word was 2 or 3, with the CK phase at the
+       release
+     - minor
+     - DCLK waits for the first word load, so exactly one word comes before
+       the first sample's; the datasheet says which to drop
+     - logic bench (0 failures); the two release phases were run on a copy
+   * - M3
+     - the model's check levels gave stage-1 residues of 0.1 and 0.2 V only,
+       so a residue compressed at the ends of its range (2.0 mV of residue
+       error, 1.34 mV off the model at -0.8 V) still read 0.41 mV of
+       agreement
+     - medium
+     - check levels at +0.78 and -0.78 V (residues of +/-0.76 V) with -0.30
+       and 0.05 V; the same synthetic case now reads 1.10 mV
+     - model bench at every corner (one conversion more)
+   * - M4
+     - the stage-1 sampled noise (81 uV at tt) is under the 91 uV that kT/C
+       of 1 pF a side gives
+     - none
+     - no change: the noise across Cs and Cf is kT over the whole
+       capacitance between their plates, which the plate and island
+       parasitics add to, so it may be under kT/(Cs + Cf)
+     - model bench (.noise of the tracking sampler)

@@ -396,3 +396,64 @@ with the 8 to 11 mV by which the operating point's output common mode differs
 from the transient's, and at ss_cold they let the operating point settle in a
 railed state. The summing-node holds are now 10 Mohm and follow only the
 differential output, and the amplifier nodes get running values as nodesets.
+
+8 Model, logic and flow
+=======================
+
+8.1 Boost-capacitor plate held too weakly for .noise
+----------------------------------------------------
+
+The noise runs of the model bench hold the floating plate T of each boost
+capacitor for the operating point. Through 1 Gohm it came out 25 mV off its
+transient value at tt, because the wells of the PMOS devices whose bulk is T
+leak, and through 10 Mohm still 43.6 mV at ff_hot (4.4 nA). A 100 kohm hold
+keeps it within 0.5 mV. Every hold is noiseless (noisy=0), so it adds nothing
+to the sampled noise, and below 1.6 MHz, where it shunts the 1 pF boost
+capacitor, the sampled noise has almost none of its band.
+
+8.2 Noise analysis voided by the transient's save list
+------------------------------------------------------
+
+The settling transient of the noise runs saves only the held nodes. ngspice
+keeps that list for the later analyses, and every noise run then stopped with
+"no data saved for Noise analysis". The deck now sets ``save all`` before the
+noise runs.
+
+8.3 Summing nodes still moving after 300 ns
+-------------------------------------------
+
+A 300 ns settling transient left the summing nodes of the stage-2 amplify
+copy drifting 2.3 mV in the last 100 ns, and the drift check gave no noise
+figure. At 500 ns the drift is 0.15 mV (tt).
+
+8.4 Phase edges in one time step in the logic testbench
+-------------------------------------------------------
+
+With the kit's Verilog models at zero delay, Q3P and Q3 fell in the same time
+step and Q4 fell before LAT1 rose, so the bench could not judge the order of
+edges that the cell chains set. The bench now runs the timing views with
+typical Liberty delays written as SDF by OpenSTA (Q3P falls 0.48 ns after the
+CK fall, Q3 at 1.11 ns).
+
+8.5 Clock-tree synthesis against the protected divider
+------------------------------------------------------
+
+The stock flow's clock-tree builder stopped with ODB-0370 when it tried to put
+a buffer in front of the divider flip-flop, which the flow must keep as
+placed. CK has about a dozen sinks at 20 MHz, so the placed block is routed
+without a clock tree and timed with a propagated clock.
+
+8.6 Pin access of several flip-flop types
+-----------------------------------------
+
+Each further flip-flop type in the routed logic added about 20 s of pin
+access to the flow. Every register is now mapped to the divider's type, which
+halved global routing.
+
+8.7 A Cf of the wrong size seen as a gain error
+-----------------------------------------------
+
+The first model test of a Cf 25% larger than Cs changed only the residue
+gain, to 1.8, and the SNDR fell only to 60.7 dB, because a pure gain error of
+stage 1 scales the whole result. The same Cf also sets the DAC step to
+0.8 Vref, which the fit returns as well, and with both the SNDR is 28.2 dB.

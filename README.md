@@ -90,9 +90,10 @@ The table below lists the views of the design and how far each is checked.
 | schematics | spice/ | every block, one subcircuit a file; the top level is spice/frontend.spice |
 | layout of the sampling network | layout/sampler.tcl | Magic script from the kit's generators; zero DRC errors (Magic and KLayout), LVS match, extracted with capacitance |
 | extracted sampler | build/extracted/sampler.spice | made by `make extract`, simulated in every bench |
-| logic | rtl/control.sv, spice/control.spice | kit cells; the SPICE netlist is generated and checked in CI |
-| real-number model | | not built yet |
-| logic bench, reset test, OpenROAD flow | | not built yet |
+| logic | rtl/control.sv, rtl/output_register.sv, rtl/frontend_logic.sv | phase generator and decoders in kit cells (its SPICE netlist spice/control.spice is generated and checked in CI), output register in synthesisable SystemVerilog |
+| real-number model | model/frontend_model.sv | fitted at each corner by the model bench (arete/model_bench.py), run in Verilator for SNDR and SFDR |
+| logic testbench and reset test | benches/logic/ | Icarus, kit Verilog cell models with typical SDF delays, around the model |
+| OpenROAD flow of the logic | flow/ | stock flow on sky130hd, routed and timed at the slow and fast corners with a 5% derate |
 
 ## 3 Use
 
@@ -110,26 +111,34 @@ requirements.txt where they are missing.
 | target | what it does |
 |---|---|
 | `make corners` | the whole front end and the block benches at every locked corner, thresholds over 20 samples |
+| `make model` | the model fit at every corner; writes doc/model_parameters.rst and the spectrum of the lowest-SNDR corner |
+| `make sndr` | the model's coherent 43 MHz FFT alone on a parameter file (`SNDR_PARAMS=...`), with its spectrum plot |
+| `make logic`, `make flow` | the logic testbench and reset test, and the stock OpenROAD flow of the logic |
+| `make datasheet` | doc/datasheet.rst from doc/datasheet_template.rst and the last whole signoff run of each configuration |
 | `make layout`, `make extract`, `make caps` | the sampler's GDS, its extracted netlist, and its extracted Cs/Cf |
 | `make crossings` | the block benches and the corners bench at the eight crossings of the supply, temperature and process ranges (doc/crossings.rst) |
 | `make mismatch` | path difference and capacitor ratios over 10 fixed-seed samples at tt (doc/mismatch.rst) |
 | `make threshold-network` | comparator thresholds in the real networks, 20 samples at each corner (doc/threshold_network.rst) |
 | `make sweep-bottom-plate` | the Y1 bottom-plate width at 19.2, 24 and 28.8 um (doc/sweep_bottom_plate.rst) |
+| `make path-frequency` | the path difference at tt from 3.75 to 73.75 MHz (doc/path_frequency_tt.png) |
 | `make netlist`, `make plots`, `make layout-png` | the logic's SPICE from rtl/control.sv, and the datasheet's plots |
 
 ## 4 Sign-off
 
 The project is judged by `signoff`, a tool that the project needs and does not
 contain. `signoff run signoff/frontend.toml` runs every bench at tt, ss_cold
-and ff_hot, on the extracted sampler and the other blocks' schematics, and the
-comparator row over 20 fixed-seed mismatch samples. `signoff run
-signoff/sampler.toml` checks the drawn sampler (DRC, LVS, extraction), runs
-the path difference on it at every corner, and plants the two faults that it
-must catch (an SS switch sized for C1b in both views, and an input strap drawn
-over a comparator column). Each holds its figures to the locked limits in
-signoff/*.limits.toml. The last line of each is its verdict. Only SIGNOFF PASS
-is signed off; SIGNOFF OPEN means that everything that failed stands in
-signoff/pending.
+and ff_hot, on the extracted sampler and the other blocks' schematics, the
+comparator row over 20 fixed-seed mismatch samples, the model bench at every
+corner, and the logic testbench, reset test and flow once. It plants two
+faults: a fifth Cf unit on each side of MDAC1, drawn in both views, which the
+model's SNDR must catch, and a Q3P gate on the late CK tap, which the logic
+testbench must catch. `signoff run signoff/sampler.toml` checks the drawn
+sampler (DRC, LVS, extraction), runs the path difference on it at every
+corner, and plants the two faults that it must catch (an SS switch sized for
+C1b in both views, and an input strap drawn over a comparator column). Each
+holds its figures to the locked limits in signoff/*.limits.toml. The last line
+of each is its verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means
+that everything that failed stands in signoff/pending.
 
 ## 5 Layout of the repository
 
@@ -137,9 +146,11 @@ signoff/pending.
 |---|---|
 | spice/ | one hand-written subcircuit a file; control.spice is generated from rtl/control.sv |
 | layout/ | the Magic script that draws the sampler |
-| rtl/ | the logic, SystemVerilog of sky130_fd_sc_hd cells |
-| benches/ | plain ngspice decks, one for each bench, and the configurations of the make targets outside CI |
-| arete/ | Python measurement code (reconstruction, residue, device voltages, tables) and the netlister |
+| rtl/ | the logic: the phase generator in sky130_fd_sc_hd cells, the output register and the logic top |
+| model/ | the real-number SystemVerilog model and its Verilator testbench |
+| flow/ | the stock OpenROAD flow settings, constraints and scripts of the logic |
+| benches/ | plain ngspice decks, one for each bench, the model bench's decks (benches/model/), the logic testbench (benches/logic/), and the configurations of the make targets outside CI |
+| arete/ | Python measurement code (reconstruction, residue, device voltages, spectrum, model fit and bench, tables, datasheet) and the netlister |
 | signoff/ | the two configurations, the locked limits copies and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | datasheet, design review table, design failure notes, generated tables, PNG plots |
