@@ -18,6 +18,7 @@ from arete.model_fit import NAMES as PARAMETERS, FitError, read_params
 from arete.tables import TableError, format_table, read_values
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
+GENERATOR = "arete/datasheet.py"
 PLACEHOLDER = re.compile(r"\{\{([^{}]+)\}\}")
 FIGURE = re.compile(r"^\s*([a-z0-9_]+)\s*=\s*(\S+)\s*$")
 MODEL_CYCLES = 307
@@ -83,10 +84,24 @@ def pending(path):
 # Tables
 # ------------------------------------------------------------------------------
 
-SOURCES = {"extracted": "extracted sampler", "schematic": "schematic", "layout": "extracted sampler"}
+def source(run, bench):
+    """What a bench's figures come from: the model, the logic's own runs, or
+    transistors with the sampler extracted or as its schematic, read from the
+    cells that the run simulated."""
+    if bench == "model":
+        return "model"
+    if bench in ("logic", "flow"):
+        return "logic"
+    cells = sorted((Path(run) / "spec" / bench).glob("*/cells.spice"))
+    if not cells:
+        raise SheetError(f"{run}: no cells.spice of bench {bench}")
+    text = cells[0].read_text()
+    if "* sampler, extracted by Magic" in text:
+        return "extracted sampler"
+    return "schematic"
 
 
-def characteristics(rows, values, open_keys, run_name):
+def characteristics(rows, values, open_keys, run, run_name):
     """Every row with its limit, least, typical (tt) and greatest value over
     the corners and samples, and where the figure comes from."""
     found = {}
@@ -106,24 +121,22 @@ def characteristics(rows, values, open_keys, run_name):
             continue
         numbers = [value for _, value, _, _ in entries]
         typical = [value for where, value, _, _ in entries if where.split()[0] == "tt"]
-        figure = spec["figure"].split(".")[0]
-        source = "model" if figure == "model" else ("logic" if figure in ("logic", "flow") else
-                                                     SOURCES.get(entries[0][3], entries[0][3]))
+        origin = source(run, spec["figure"].split(".")[0])
         lowest, highest = min(numbers), max(numbers)
         met = all((("min" not in spec) or value >= spec["min"]) and (("max" not in spec) or value <= spec["max"])
                   for value in numbers)
         state = "stretch, " if spec.get("stretch") else ""
         state += "met" if met else ("pending" if any(name in key for key in open_keys) else "missed")
         body.append([name, limit, f"{lowest:.4g}", f"{typical[0]:.4g}" if typical else "",
-                     f"{highest:.4g}", unit, source, state])
+                     f"{highest:.4g}", unit, origin, state])
     return format_table(header, body, f"Rows of the specification and of the project, {run_name}",
-                        "the run's values.csv by arete/datasheet.py")
+                        "the run's values.csv", GENERATOR)
 
 
 def pending_table(entries):
     header = ["open item", "reason"]
     body = [[key, reason] for key, reason in entries]
-    return format_table(header, body, "Open items of signoff/pending", "signoff/pending by arete/datasheet.py")
+    return format_table(header, body, "Open items of signoff/pending", "signoff/pending", GENERATOR)
 
 
 def model_table(params):
@@ -133,7 +146,7 @@ def model_table(params):
         unit, scale = UNITS[name]
         body.append([name, unit] + [f"{params[corner][name] * scale:.5g}" for corner in params])
     return format_table(header, body, "Model parameters fitted at each corner",
-                        "the params.txt of each corner's model run by arete/datasheet.py")
+                        "the params.txt of each corner's model run", GENERATOR)
 
 
 # ------------------------------------------------------------------------------
@@ -151,7 +164,7 @@ def write_model(run, out):
     (Path(out) / "model_parameters.rst").write_text(model_table(params))
     codes = spectrum.read_codes(Path(run) / "spec" / "model" / worst / "codes.txt")
     sndr_db, sfdr_db, power = spectrum.measure(codes, MODEL_CYCLES, MODEL_SAMPLES)
-    spectrum.plot(Path(out) / "model_spectrum.png", power, sndr_db, sfdr_db)
+    spectrum.plot(Path(out) / "model_spectrum.png", power, sndr_db, sfdr_db, label=f"model, {worst}: ")
     print(f"model parameters of {', '.join(params)}; spectrum of {worst} ({sndr_db:.2f} dB)")
 
 
@@ -197,7 +210,8 @@ def write_sheet(args):
     tables = {"pending": pending_table(pending(args.pending))}
     for name, paths in (("frontend", args.limits), ("sampler", args.sampler_limits)):
         values = read_values(Path(runs[name]) / "spec" / "values.csv")
-        tables[name] = characteristics(limits(paths), values, open_keys, f"signoff/{name}.toml, {args.run_name}")
+        tables[name] = characteristics(limits(paths), values, open_keys, runs[name],
+                                       f"signoff/{name}.toml, {args.run_name}")
     template = Path(args.template).read_text().split("\n", 3)[3]
     text = BANNER + fill(template, runs, tables, args.run_name)
     Path(args.out).write_text(text)

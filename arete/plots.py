@@ -39,10 +39,11 @@ def two_panels(x, upper, lower, labels, title, path, bound=None):
     figure.savefig(path, dpi=90)
 
 
-def one_panel(path, title, xlabel, ylabel, series, bounds=()):
+def one_panel(path, title, xlabel, ylabel, series, bounds=(), whole_x=False):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    from matplotlib.ticker import MaxNLocator
 
     figure, axes = plt.subplots(figsize=(6, 3.2))
     for label, x, y, style in series:
@@ -52,6 +53,8 @@ def one_panel(path, title, xlabel, ylabel, series, bounds=()):
         axes.annotate(label, (axes.get_xlim()[0], value), fontsize=7, va="bottom")
     axes.set_xlabel(xlabel)
     axes.set_ylabel(ylabel)
+    if whole_x:
+        axes.xaxis.set_major_locator(MaxNLocator(integer=True))
     axes.grid(True, alpha=0.3)
     if len(series) > 1:
         axes.legend(fontsize=7)
@@ -89,8 +92,8 @@ def threshold_spread(values_path, out):
     series = [(f"{corner}, {len(errors)} samples", np.arange(1, len(errors) + 1), np.array(errors), "o")
               for corner, errors in found.items()]
     one_panel(f"{out}/threshold_spread.png",
-              "threshold bench: worst comparator of each mismatch sample",
-              "sample", "threshold error (mV)", series, bounds=((80, "limit 80 mV"),))
+              "threshold bench, stand-in networks: worst comparator of each mismatch sample",
+              "sample", "threshold error (mV)", series, bounds=((80, "limit 80 mV"),), whole_x=True)
 
 
 def main(argv=None):

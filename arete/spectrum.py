@@ -100,7 +100,7 @@ def measure(codes, cycles, samples):
     return 10 * np.log10(signal / noise), 10 * np.log10(signal / spur), power
 
 
-def plot(path, power, sndr_db, sfdr_db, rate=SAMPLE_RATE):
+def plot(path, power, sndr_db, sfdr_db, rate=SAMPLE_RATE, label=""):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -115,7 +115,7 @@ def plot(path, power, sndr_db, sfdr_db, rate=SAMPLE_RATE):
     axes.set_ylim(max(-140, level.min() - 5), 5)
     axes.set_xlim(0, rate / 2e6)
     axes.grid(True, linewidth=0.3)
-    axes.set_title(f"SNDR {sndr_db:.2f} dB, SFDR {sfdr_db:.2f} dB, {samples} samples", fontsize=9)
+    axes.set_title(f"{label}SNDR {sndr_db:.2f} dB, SFDR {sfdr_db:.2f} dB, {samples} samples", fontsize=9)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
