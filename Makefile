@@ -127,12 +127,15 @@ path-frequency: deps
 	signoff sim $(CONFIG) sampling --corner tt --at fin=$(FREQUENCIES) --out build/pathfreq
 	$(PYTHON) -m arete.plots --path-frequency build/pathfreq/spec/values.csv --out doc
 
-# The datasheet from the last whole signoff run of each configuration (make
-# test or signoff run), the model tables of make model and signoff/pending
+# The datasheet, its plots and model tables from the last whole signoff run
+# of each configuration (make test or signoff run), and signoff/pending
 RUN_NAME ?= the last whole signoff run of this tree
 
 datasheet: deps
-	$(PYTHON) -m arete.plots --thresholds build/signoff/frontend/spec/values.csv --out doc
+	$(PYTHON) -m arete.plots --thresholds build/signoff/frontend/spec/values.csv \
+	    --typ build/signoff/frontend/spec/typ/tt/record.txt \
+	    --residue build/signoff/frontend/spec/residue/tt/record.txt --out doc
+	$(PYTHON) -m arete.datasheet model build/signoff/frontend --out doc
 	$(PYTHON) -m arete.datasheet sheet --run build/signoff/frontend --sampler-run build/signoff/sampler \
 	    --run-name "$(RUN_NAME)"
 

@@ -151,10 +151,20 @@ run.
      - {{corners.cell_device_voltage_v@ss_cold|.2f}}
      - {{corners.cell_device_voltage_v@ff_hot|.2f}}
      - corners
-   * - model: rms noise at the stage-1 and stage-2 samples (uV)
-     - {{model.noise_sampling_uv@tt|.0f}}, {{model.s2_noise@tt|.3g}} V
-     - {{model.noise_sampling_uv@ss_cold|.0f}}, {{model.s2_noise@ss_cold|.3g}} V
-     - {{model.noise_sampling_uv@ff_hot|.0f}}, {{model.s2_noise@ff_hot|.3g}} V
+   * - rms noise that Cs and Cf sample, differential (uV)
+     - {{model.noise_sampling_uv@tt|.0f}}
+     - {{model.noise_sampling_uv@ss_cold|.0f}}
+     - {{model.noise_sampling_uv@ff_hot|.0f}}
+     - model (.noise)
+   * - rms noise that stage 2 samples, and at the stage-2 output (uV)
+     - {{model.noise_stage2_sampled_uv@tt|.0f}}, {{model.noise_amplify2_uv@tt|.0f}}
+     - {{model.noise_stage2_sampled_uv@ss_cold|.0f}}, {{model.noise_amplify2_uv@ss_cold|.0f}}
+     - {{model.noise_stage2_sampled_uv@ff_hot|.0f}}, {{model.noise_amplify2_uv@ff_hot|.0f}}
+     - model (.noise)
+   * - sub-ADC1 paths behind MDAC1 as the model bench fits them (ps)
+     - {{model.skew_high_ps@tt|.1f}}, {{model.skew_low_ps@tt|.1f}}
+     - {{model.skew_high_ps@ss_cold|.1f}}, {{model.skew_low_ps@ss_cold|.1f}}
+     - {{model.skew_high_ps@ff_hot|.1f}}, {{model.skew_low_ps@ff_hot|.1f}}
      - model
 
 4 Timing
@@ -324,7 +334,7 @@ at each stage's sample, and the sampling clock carries 1 ps rms of jitter
 (assumed, not measured).
 
 The model bench (arete/model_bench.py) fits every parameter at its corner from
-its own transistor runs: the whole front end at nine DC levels (gain, DAC step
+its own transistor runs: the whole front end at ten DC levels (gain, DAC step
 and offset from four of them, slew rate and time constant from the amplify
 phase with the largest step), both stage-1 paths sampling a full-scale
 43.75 MHz sine (path delays and tracking terms, read-outs calibrated at
@@ -338,11 +348,12 @@ its gain, the stage-2 amplify noise that the next stage samples. The
 comparator thresholds are held at +/-Vref/4, because the redundancy takes
 their errors (section 3) without any change of the result. The model then
 runs a coherent record of 1024 samples and 307 cycles (42.998 MHz) in
-Verilator. Its stage-1 residue is compared with the transistors' at the three
-levels that the fit did not use, with noise and jitter off, because the
+Verilator. Its stage-1 residue is compared with the transistors' at the four
+levels that the fit did not use (+/-0.78, -0.30 and 0.05 V), with noise and jitter off, because the
 transient is noiseless.
 
-The table below gives the fitted parameters of each corner (``make model``).
+The table below gives the fitted parameters of each corner, from the run of
+section 3 (``make model`` fits them anew).
 
 .. include:: model_parameters.rst
 
@@ -368,13 +379,16 @@ SNDR and SFDR of the model at each corner are given below.
      - {{model.residue_agreement_mv@ss_cold|.3f}}
      - {{model.residue_agreement_mv@ff_hot|.3f}}
 
+The stretch SFDR of 70 dB is missed at ss_cold, where the fitted third-order
+tracking term of the MDAC1 path is largest: tau2 v^2 of 11.7 ps/V^2 at the
+crest gives a third harmonic of A^3 w tau2/4, about -66 dBc at full scale.
 7 Plots
 =======
 
 The first plot shows the rebuilt input of the typ bench at tt and its error
 against the applied sine, the second the stage-1 residue of the residue bench
-at tt and its error. Both were drawn by arete/plots.py from the records of a
-CI run with the extracted sampler (``make plots`` reruns them).
+at tt and its error. Both were drawn by arete/plots.py from the records of the
+run of section 3, with the extracted sampler.
 
 .. image:: reconstruction_tt.png
 
@@ -391,7 +405,8 @@ from the threshold bench (stand-in networks) of the run of section 3:
 
 .. image:: threshold_spread.png
 
-The model's spectrum at the corner with the lowest SNDR, from ``make model``:
+The model's spectrum at the corner with the lowest SNDR, from the model runs
+of the run of section 3 (``make model`` draws it anew):
 
 .. image:: model_spectrum.png
 

@@ -27,59 +27,73 @@ phase from a 20 MHz clock.
 
 The table below gives every row of the specification with its worst figure
 over the corners tt, ss_cold and ff_hot, from one whole `signoff run` of
-signoff/frontend.toml and of signoff/sampler.toml on a clean clone of this
-tree (verdicts SIGNOFF OPEN and SIGNOFF PASS). The sampling network is drawn, and
-every transistor bench runs its extracted netlist with the other blocks'
-schematics, so "extracted" below means the extracted sampler in that circuit.
-The rows of the real-number model, the logic bench and the flow are not built
-yet. Limits are the specification's.
+signoff/frontend.toml and of signoff/sampler.toml on a clean clone of commit
+8e6b3af (both SIGNOFF PASS). The sampling network is drawn, and every transistor
+bench runs its extracted netlist with the other blocks' schematics, so
+"extracted" below means the extracted sampler in that circuit. The model rows
+come from the real-number model, fitted at each corner to the model bench's
+own runs of the extracted sampler. Limits are the specification's.
 
 | row | limit | figure | corner | from | run |
 |---|---|---|---|---|---|
 | path_difference | at most 10 mV | 1.39 mV (tt 1.26, ss_cold 1.19) | ff_hot | extracted | sampling bench, both configurations |
 | residue_error | at most 2 mV | 0.26 mV (tt 0.11, ss_cold 0.13) | ff_hot | extracted | residue bench |
 | phase_margin | at least 60 deg | 68.2 deg (tt 68.4, ss_cold 71.1) | ff_hot | extracted | stability bench |
-| comparator_threshold | at most 80 mV | 41.0 mV (tt 29.3, ss_cold 22.3), 20 samples | ff_hot | schematic (stand-in networks) | threshold bench |
+| comparator_threshold | at most 80 mV | 39.8 mV (tt 30.5, ss_cold 21.1), 20 samples | ff_hot | schematic (stand-in networks) | threshold bench |
 | supply_current | at most 2.8 mA | 1.73 mA | tt | extracted | typ bench |
-| sndr | at least 55 dB | not built |  | model | pending |
-| model_agreement | at most 1 mV | not built |  | model | pending |
+| sndr | at least 55 dB | 58.67 dB (tt 58.94, ss_cold 58.98) | ff_hot | model | model bench |
+| model_agreement | at most 1 mV | 0.118 mV (tt 0.054, ff_hot 0.091) | ss_cold | model against extracted | model bench |
 | function_typical | at most 1 LSB | 0.31 LSB | tt | extracted | typ bench |
 | function_corners | at most 1 LSB | 0.40 LSB (tt 0.28, ff_hot 0.40) | ss_cold | extracted | corners bench |
 | startup | at most 2 us | 0.55 us (tt 0.38, ff_hot 0.30) | ss_cold | schematic | startup bench |
-| logic_bench, logic_reset | 0 | not built |  |  | pending |
-| flow_violations, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | not built |  |  | pending |
+| logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown outputs | | logic (kit Verilog models, typical SDF) | logic bench |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0 ns, at least 0 ns | 0, 0.88 ns, 0.26 ns | | logic (routed) | flow bench |
 | path_difference_stretch (stretch) | at most 4 mV | 1.39 mV | ff_hot | extracted | sampling bench |
-| sfdr (stretch) | at least 70 dB | not built |  | model | pending |
+| sfdr (stretch) | at least 70 dB | 65.15 dB, missed (tt 72.40, ff_hot 76.38) | ss_cold | model | model bench |
 
 The drawn sampler (signoff/sampler.toml) has zero DRC errors in Magic and
-KLayout and matches its schematic in LVS, and both planted faults (an SS switch
-sized for C1b in both views, and an input strap drawn over a comparator column)
-fail its path_difference row. The project's own rows hold at every corner: the
-worst device voltage is 1.97 V at ff_hot against the design rule of 1.98 V
-(corners bench), the smallest gap between phase edges is 0.26 ns (0.22 ns over
-the crossings), and the front end comes up right with RESETB tied high and
-after a reset pulse (power-up bench, ss_cold). Every part not built yet stands
-in [signoff/pending](signoff/pending) with its reason, among them the
-threshold search in the real networks, which runs outside CI (38.5, 35.5 and
-31.5 mV at tt, ss_cold and ff_hot).
+KLayout and matches its schematic in LVS, and both of its planted faults (an
+SS switch sized for C1b in both views, and an input strap drawn over a
+comparator column) fail its path_difference row. In signoff/frontend.toml a
+fifth Cf unit on each side of MDAC1 (both views) takes the model's SNDR to
+28 dB, and a Q3P gate on the late CK tap fails 263 checks of the logic bench.
+The project's own rows hold at every corner: the worst device voltage is
+1.97 V at ff_hot against the design rule of 1.98 V (corners bench), the
+smallest gap between phase edges is 0.26 ns (0.22 ns over the crossings), and
+the front end comes up right with RESETB tied high and after a reset pulse
+(power-up bench, ss_cold). The stretch SFDR is missed at ss_cold, where the
+fitted third-order tracking term of the MDAC1 path is largest; stretch rows
+gate nothing. Every part not built or not met stands in
+[signoff/pending](signoff/pending) with its reason, among them the threshold
+search in the real networks, which runs outside CI (38.5, 35.5 and 31.5 mV at
+tt, ss_cold and ff_hot).
 
-The CI run above took 142 minutes of user CPU time (35 minutes on 8 shared
-cores), under the 180 minutes that a 2-core machine allows. The table below
-gives each bench's run time, summed over its runs in that CI run as wall time
-per single-threaded run. The machine was shared with other runs, so these are
-upper bounds (211 minutes in all against the 142 measured).
+The CI run above (`.ci/run` on a clean clone with an empty HOME, held to two
+cores with `taskset -c 0,1` as on the smallest CI machine) took 76.8 minutes
+and 137.1 minutes of user CPU time, under the 120 minutes and 180 CPU minutes
+that CI allows. The same run on eight cores took 37.8 minutes but 226.7 CPU
+minutes, because eight ngspice runs at once slow each other down by about
+half, so the two-core figure is the one held to the budget. The table below
+gives each bench's share of the two-core run, summed over its runs as wall
+time per single-threaded run. Fault runs went three at a time on the two
+cores, so their wall time is scaled by 2/3.
 
 | bench | what it measures | runs | minutes |
 |---|---|---|---|
-| threshold | comparator thresholds, stand-in networks, 8-step bisection | 60 | 78.7 |
-| residue | stage-1 residue at 13 levels, whole front end | 3 | 51.6 |
-| stability | loop gain of both amplify configurations with real loads | 3 | 27.7 |
-| sampling | path difference and device voltages, extracted sampler | 3 | 22.2 |
-| corners | whole front end, 8 conversions at 43.75 MHz | 3 | 10.3 |
-| typ | whole front end, 24 conversions at 42.917 MHz | 1 | 7.6 |
-| sampling (sampler.toml) | path difference on the drawn cell, and 2 planted faults | 3 + 6 | 5.9 + faults |
-| powerup | 100 ns supply ramp with RESETB high, reset pulse | 1 | 4.9 |
-| phases, startup | edges of the phase generator, bias start-up | 3 + 3 | 2.5 |
+| threshold | comparator thresholds, stand-in networks, 7-step bisection | 60 | 39.8 |
+| model | model fit at each corner (residue levels, sampling, .noise), Verilator record; and its planted fault | 3 + 3 | 13.6 + 13.0 |
+| residue | stage-1 residue at 13 levels, whole front end | 3 | 18.9 |
+| sampling (sampler.toml) | path difference on the drawn cell, and its 2 planted faults | 3 + 6 | 4.9 + 15.2 |
+| corners | whole front end, 8 conversions at 43.75 MHz | 3 | 8.2 |
+| stability | loop gain of both amplify configurations with real loads | 3 | 7.8 |
+| typ | whole front end, 24 conversions at 42.917 MHz | 1 | 6.3 |
+| sampling | path difference and device voltages, extracted sampler | 3 | 5.3 |
+| powerup | 100 ns supply ramp with RESETB high, reset pulse | 1 | 3.5 |
+| phases, startup | edges of the phase generator, bias start-up | 3 + 3 | 1.8 |
+| flow, logic | stock OpenROAD flow; logic testbench and reset test, and its planted fault | 1, 1 + 1 | 1.3, 0.1 |
+
+Unit tests (with one Verilator build of the model), the logic netlist check,
+the sampler's layout, DRC, LVS and extraction take the rest.
 
 ## 2 Views
 
@@ -98,7 +112,8 @@ The table below lists the views of the design and how far each is checked.
 ## 3 Use
 
 Two commands set up and run everything on a machine with the kit under
-`$PDK_ROOT`, ngspice, Yosys, Magic, Netgen and `signoff`:
+`$PDK_ROOT`, ngspice, Yosys, Magic, Netgen, Verilator, Icarus Verilog,
+OpenROAD with its flow scripts under `$FLOW_HOME`, and `signoff`:
 
 | command | what it does |
 |---|---|
