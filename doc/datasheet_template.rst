@@ -71,7 +71,10 @@ ss_cold), and after a reset pulse from the third conversion after its release
 (power-up bench).
 
 The logic top (rtl/frontend_logic.sv) adds the output register to the phase
-generator. Its own pins are given below.
+generator. The register is not in the transistor netlist (spice/control.spice
+holds the phase generator and decoders), so the transistor benches record D1
+and D2 directly, and the register is verified in the logic testbench and the
+flow. Its own pins are given below.
 
 .. list-table::
    :header-rows: 1
