@@ -7,20 +7,19 @@ run, and signoff/pending; and, from a `make model` run, the model's parameters
 of every corner and the spectrum of the corner with the lowest SNDR."""
 
 import argparse
-import math
 import re
 import sys
 import tomllib
 from pathlib import Path
 
 from arete import spectrum
+from arete.model_bench import printed_figures
 from arete.model_fit import NAMES as PARAMETERS, FitError, read_params
 from arete.tables import TableError, format_table, read_values
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 GENERATOR = "arete/datasheet.py"
 PLACEHOLDER = re.compile(r"\{\{([^{}]+)\}\}")
-FIGURE = re.compile(r"^\s*([a-z0-9_]+)\s*=\s*(\S+)\s*$")
 MODEL_CYCLES = 307
 MODEL_SAMPLES = 1024
 
@@ -49,15 +48,7 @@ def bench_figures(run, bench, corner):
     logs = [folder / name for name in ("run.log", "command.log", "post.log") if (folder / name).exists()]
     if not logs:
         raise SheetError(f"{folder}: no run.log or command.log")
-    figures = {}
-    for line in "\n".join(log.read_text() for log in logs).splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                continue
-    return figures
+    return printed_figures("\n".join(log.read_text() for log in logs))
 
 
 def limits(paths):
@@ -214,8 +205,9 @@ def fill(template, runs, tables, run_name):
 
 def write_sheet(args):
     runs = {"frontend": args.run, "sampler": args.sampler_run}
-    open_keys = [key for key, _ in pending(args.pending)]
-    tables = {"pending": pending_table(pending(args.pending))}
+    entries = pending(args.pending)
+    open_keys = [key for key, _ in entries]
+    tables = {"pending": pending_table(entries)}
     for name, paths in (("frontend", args.limits), ("sampler", args.sampler_limits)):
         values = read_values(Path(runs[name]) / "spec" / "values.csv")
         tables[name] = characteristics(limits(paths), values, open_keys, runs[name],

@@ -87,14 +87,24 @@ def run_ngspice(deck):
     return text
 
 
-def printed(text, name):
+def printed_figures(text):
+    """Every `name = number` line of a log, the last of each name."""
+    figures = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
-        if match and match.group(1) == name:
-            value = float(match.group(2))
-            if math.isfinite(value):
-                return value
-    raise BenchError(f"no value printed for {name}")
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
+    return figures
+
+
+def printed(text, name):
+    value = printed_figures(text).get(name)
+    if value is None or not math.isfinite(value):
+        raise BenchError(f"no value printed for {name}")
+    return value
 
 
 def crossings(wave, level, rising):
@@ -112,6 +122,14 @@ def edge_in(edges, start, end):
     return float(inside[0])
 
 
+def amplify_phase(table, differential, phase, high, low, vdd):
+    """The stage's code and residue 1 ns before its amplify phase ends, and
+    the output where the phase began."""
+    end = phase[1] - READ_EARLY
+    code = code_value(waves.sample(table[high], end) > vdd / 2, waves.sample(table[low], end) > vdd / 2)
+    return int(code), float(waves.sample(differential, end)), float(waves.sample(differential, phase[0]))
+
+
 def read_residue(path, vdd):
     """Per conversion: D1, D2, each stage's residue at the end of its amplify
     phase, the output where that phase began, and the amplify phases."""
@@ -121,25 +139,18 @@ def read_residue(path, vdd):
     time, resp = table["resp"]
     differential = (time, resp - table["resn"][1])
 
-    def at(wave, instants):
-        return waves.sample(wave, instants)
-
     record = {key: [] for key in ("d1", "res1", "start1", "q2", "d2", "res2", "start2", "q1")}
     for k in range(len(LEVELS)):
         begin = FIRST_CONVERSION + k * PERIOD
         q2 = (edge_in(rise2, begin + 40e-9, begin + 60e-9), edge_in(fall2, begin + 90e-9, begin + 110e-9))
-        end = q2[1] - READ_EARLY
         record["q2"].append(q2)
-        record["d1"].append(int(code_value(at(table["d1h"], end) > vdd / 2, at(table["d1l"], end) > vdd / 2)))
-        record["res1"].append(float(at(differential, end)))
-        record["start1"].append(float(at(differential, q2[0])))
+        for key, value in zip(("d1", "res1", "start1"), amplify_phase(table, differential, q2, "d1h", "d1l", vdd)):
+            record[key].append(value)
         if k in STAGE2:
             q1 = (edge_in(rise1, begin + 95e-9, begin + 110e-9), edge_in(fall1, begin + 140e-9, begin + 160e-9))
-            end = q1[1] - READ_EARLY
             record["q1"].append(q1)
-            record["d2"].append(int(code_value(at(table["d2h"], end) > vdd / 2, at(table["d2l"], end) > vdd / 2)))
-            record["res2"].append(float(at(differential, end)))
-            record["start2"].append(float(at(differential, q1[0])))
+            for key, value in zip(("d2", "res2", "start2"), amplify_phase(table, differential, q1, "d2h", "d2l", vdd)):
+                record[key].append(value)
     load_follow(table, [q1[1] - READ_EARLY for q1 in record["q1"]])
     return record, differential
 
