@@ -457,3 +457,12 @@ The first model test of a Cf 25% larger than Cs changed only the residue
 gain, to 1.8, and the SNDR fell only to 60.7 dB, because a pure gain error of
 stage 1 scales the whole result. The same Cf also sets the DAC step to
 0.8 Vref, which the fit returns as well, and with both the SNDR is 28.2 dB.
+
+8.8 Residues read after the next sample had opened
+--------------------------------------------------
+
+The model bench first read each residue 0.5 ns before its amplify phase
+ended. At ff_hot the next stage's top plates were then already 16 to 20 mV
+from RESP/RESN, because its bottom-plate phase Q1P falls before Q1, and the
+load-follow check gave no figure. The residues are now read 1 ns before the
+phase ends, where the plates follow within 0.01 mV.
