@@ -4,6 +4,7 @@
 
 PYTHON   ?= python3
 CONFIG   := signoff/frontend.toml
+GDS      := build/gds/sampler.gds
 KIT_LIB  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CORNERS  := tt,ss_cold,ff_hot
@@ -13,6 +14,9 @@ CROSSINGS := ss_hot_1v71,ss_cold_1v89,ff_hot_1v71,ff_cold_1v89,sf_typ,fs_typ,ss_
         model sndr logic flow datasheet path-frequency
 
 all: test
+
+# A recipe that fails leaves no half-written target behind
+.DELETE_ON_ERROR:
 
 # ------------------------------------------------------------------------------
 # Logic netlist
@@ -40,16 +44,18 @@ deps:
 	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || \
 	    $(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-typ: deps
+# Every bench runs the extracted sampler, so each target that runs one builds
+# the sampler's GDS first.
+typ: deps $(GDS)
 	signoff sim $(CONFIG) typ --corner tt
 
-corners: deps
+corners: deps $(GDS)
 	signoff sim $(CONFIG) corners sampling residue stability startup phases --corner $(CORNERS)
 	signoff sim $(CONFIG) threshold --corner $(CORNERS) --samples 20
 
 # Crossings of the supply, temperature and process ranges, and the mismatch run
 # of the sampling paths, are recorded in the datasheet, failures too.
-crossings: deps
+crossings: deps $(GDS)
 	signoff sim benches/crossings.toml sampling stability threshold startup phases corners \
 	    --corner $(CROSSINGS) --samples 0 --out build/crossings; \
 	$(PYTHON) -m arete.tables build/crossings/spec/values.csv --source "make crossings" \
@@ -74,14 +80,14 @@ sweep-bottom-plate: deps
 	$(PYTHON) -m arete.tables build/sweep/values.csv --source "make sweep-bottom-plate" \
 	    --title "Path skew against the Y1 bottom-plate width (um), schematic sampler" > doc/sweep_bottom_plate.rst
 
-threshold-network: deps
+threshold-network: deps $(GDS)
 	signoff sim benches/network.toml threshold_network --corner $(CORNERS) --samples 20 \
 	    --out build/network; \
 	$(PYTHON) -m arete.tables build/network/spec/values.csv --source "make threshold-network" --summary \
 	    --title "Comparator threshold error in the front end's own networks, extracted sampler" \
 	    > doc/threshold_network.rst
 
-mismatch: deps
+mismatch: deps $(GDS)
 	signoff sim benches/mismatch.toml sampling capratio --corner tt --samples 10 --out build/mismatch; \
 	$(PYTHON) -m arete.tables build/mismatch/spec/values.csv --source "make mismatch" \
 	    --title "Sampling paths over 10 mismatch samples at tt, seeds 1 to 10, extracted sampler" > doc/mismatch.rst
@@ -92,7 +98,7 @@ mismatch: deps
 
 # The fit at every corner; the parameters go to the datasheet, and the
 # spectrum of the corner with the lowest SNDR is plotted.
-model: deps
+model: deps $(GDS)
 	signoff sim $(CONFIG) model --corner $(CORNERS) --out build/model
 	$(PYTHON) -m arete.datasheet model build/model --out doc
 
@@ -123,7 +129,7 @@ flow:
 # keeps its samples 3/8 of a cycle apart, up to 80 MHz
 FREQUENCIES := 3.75e6,13.75e6,23.75e6,33.75e6,43.75e6,53.75e6,63.75e6,73.75e6
 
-path-frequency: deps
+path-frequency: deps $(GDS)
 	signoff sim $(CONFIG) sampling --corner tt --at fin=$(FREQUENCIES) --out build/pathfreq
 	$(PYTHON) -m arete.plots --path-frequency build/pathfreq/spec/values.csv --out doc
 
@@ -139,7 +145,7 @@ datasheet: deps
 	$(PYTHON) -m arete.datasheet sheet --run build/signoff/frontend --sampler-run build/signoff/sampler \
 	    --run-name "$(RUN_NAME)"
 
-signoff: deps
+signoff: deps $(GDS)
 	signoff run $(CONFIG)
 
 # ------------------------------------------------------------------------------
@@ -166,7 +172,7 @@ benches/residue_input.inc: arete/residue.py
 # Datasheet plots (from the typ and residue benches at tt)
 # ------------------------------------------------------------------------------
 
-plots: deps
+plots: deps $(GDS)
 	signoff sim $(CONFIG) typ residue --corner tt --out build/plots
 	$(PYTHON) -m arete.plots --typ build/plots/spec/typ/tt/record.txt \
 	    --residue build/plots/spec/residue/tt/record.txt --out doc
@@ -180,8 +186,15 @@ KLAYOUT_LYP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 .PHONY: layout extract layout-png caps
 
+# make layout always redraws (the planted layout faults patch the script in a
+# copy); the benches' targets build the GDS only where it is missing or older.
+DRAW        := magic -dnull -noconsole -rcfile $(MAGICRC) layout/sampler.tcl < /dev/null
+
 layout:
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sampler.tcl < /dev/null
+	$(DRAW)
+
+$(GDS): layout/sampler.tcl
+	$(DRAW)
 
 extract: layout
 	signoff extract signoff/sampler.toml sampler
