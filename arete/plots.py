@@ -113,15 +113,15 @@ def main(argv=None):
             threshold_spread(args.thresholds, args.out)
         if not (args.typ and args.residue):
             return 0
-        d1, d2, residue2, _ = reconstruct.read_record(args.typ, 310e-9, 24, 1.8)
+        d1, d2, residue2, _ = reconstruct.read_record(args.typ, 110e-9, 24, 1.8)
         levels_d1, output, _, _ = residue.read_levels(args.residue, 410e-9, 1.8)
     except (OSError, ValueError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
 
     rebuilt = reconstruct.rebuild(d1, d2, residue2)
-    instants = 310e-9 + 100e-9 * (np.arange(24) + 0.25)
-    error, delay, gain, offset = reconstruct.fit_error(instants, rebuilt, 0.8, TYP_FREQUENCY, TYP_PHASE)
+    instants = 110e-9 + 100e-9 * (np.arange(24) + 0.25)
+    error, delay, gain, offset, _ = reconstruct.fit_error(instants, rebuilt, 0.8, TYP_FREQUENCY, TYP_PHASE)
     applied = gain * 0.8 * np.sin(2 * np.pi * TYP_FREQUENCY * (instants + delay) + TYP_PHASE) + offset
     two_panels(applied, rebuilt, (rebuilt - applied) / reconstruct.LSB,
                ("applied differential input at the sampling instant (V)", "rebuilt input (V)", "error (LSB)"),

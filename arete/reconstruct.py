@@ -40,14 +40,15 @@ def rebuild(d1, d2, residue2):
 
 
 def fit_error(instants, rebuilt, amplitude, frequency, phase=0.0, steps=2001):
-    """Largest error (V) of the rebuilt samples against the applied sine.
+    """Largest error (V) of the rebuilt samples against the applied sine,
+    with the fitted delay, gain and offset and the error of each sample.
 
     The applied input is amplitude * sin(2 pi f t + phase); the samples are
     taken at `instants` plus one common delay.
     """
     instants = np.asarray(instants, dtype=float)
     rebuilt = np.asarray(rebuilt, dtype=float)
-    best = (np.inf, 0.0, 1.0, 0.0)
+    best = (np.inf, 0.0, 1.0, 0.0, None)
     delays = np.linspace(-DELAY_RANGE, DELAY_RANGE, steps)
     for delay in delays:
         wave = amplitude * np.sin(2 * np.pi * frequency * (instants + delay) + phase)
@@ -55,9 +56,10 @@ def fit_error(instants, rebuilt, amplitude, frequency, phase=0.0, steps=2001):
         (gain, offset), *_ = np.linalg.lstsq(basis, rebuilt, rcond=None)
         gain = float(np.clip(gain, 1 - AMPLITUDE_RANGE, 1 + AMPLITUDE_RANGE))
         offset = float(np.mean(rebuilt - gain * wave))
-        error = np.max(np.abs(rebuilt - gain * wave - offset))
+        errors = rebuilt - gain * wave - offset
+        error = np.max(np.abs(errors))
         if error < best[0]:
-            best = (float(error), float(delay), gain, offset)
+            best = (float(error), float(delay), gain, offset, errors)
     return best
 
 
@@ -117,7 +119,7 @@ def main(argv=None):
 
     rebuilt = rebuild(d1, d2, residue2)
     instants = args.start + args.period * (np.arange(args.count) + 0.25)
-    error, delay, gain, offset = fit_error(instants, rebuilt, args.amplitude, args.frequency, args.phase)
+    error, delay, gain, offset, errors = fit_error(instants, rebuilt, args.amplitude, args.frequency, args.phase)
     phases = np.round(((instants * args.frequency) % 1.0) * 1e6).astype(int)
     if args.dump:
         np.savetxt(args.dump, np.column_stack([instants, d1, d2, residue2, rebuilt]),
@@ -127,6 +129,7 @@ def main(argv=None):
     print(f"gain = {gain:.5f}")
     print(f"offset_mv = {offset * 1e3:.4f}")
     print(f"distinct_phases = {len(set(phases.tolist()))}")
+    print(f"first_error_lsb = {abs(errors[0]) / LSB:.4f}")
     print(f"reconstruction_error_lsb = {error / LSB:.4f}")
     return 0
 

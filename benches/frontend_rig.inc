@@ -23,7 +23,7 @@ rinp  inp_s  inp    50
 rinn  inn_s  inn    50
 
 vck   ck_s   0 pulse(0 {vdd} 10n {tedge} {tedge} {25n - tedge} 50n)
-vrst  rst_s  0 pwl(0 0 100n 0 {100n + tedge} {vdd})
+vrst  rst_s  0 pwl(0 0 50n 0 {50n + tedge} {vdd})
 rck   ck_s   ck     50
 rrst  rst_s  resetb 50
 

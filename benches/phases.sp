@@ -3,17 +3,19 @@ phases: kit-cell phase generator timing
 * phases.sp    Edges of the phase generator
 * ------------------------------------------------------------------------------
 * The logic alone, loaded with about the gate capacitance of its blocks.
-* Conversion 1 starts at the CK rise at 210 ns; all edges are read at VDD/2.
+* RESETB is released at 50 ns and the synchroniser lets the first conversion
+* start at the CK rise at 110 ns. Conversion 1 starts at the CK rise at
+* 210 ns; all edges are read at VDD/2.
 
 vddd   vddd   0 {vdd}
-vck    ck_s   0 pulse(0 {vdd} 110n 100p 100p 24.9n 50n)
-vrst   rst_s  0 pwl(0 0 100n 0 100.1n {vdd})
+vck    ck_s   0 pulse(0 {vdd} 10n 100p 100p 24.9n 50n)
+vrst   rst_s  0 pwl(0 0 50n 0 50.1n {vdd})
 rck    ck_s   ck     50
 rrst   rst_s  resetb 50
 vhigh  high   0 {vdd}
 vlow   low    0 0
 
-xlogic ck resetb high low high low high low high low q1 q1b q1p q2 q2b q2p q3 q3b q3p q4 q4b
+xlogic ck resetb high low high low high low high low q1 q1b q1p q2 q2b q2p q2f q2fb q3 q3b q3p q4 q4b
 + lat1 lat2 rst rstb qz e1p e1pb e1z e1zb e1m e1mb e2p e2pb e2z e2zb e2m e2mb d11 d10 d21 d20 vddd 0 control
 
 * gate loads of the sampler, mdac, opamp and comparators (estimates)
@@ -23,6 +25,7 @@ cq3   q3   0 40f
 cq3p  q3p  0 250f
 cq4   q4   0 100f
 cq2p  q2p  0 100f
+cq2f  q2f  0 240f
 cqz   qz   0 30f
 clat1 lat1 0 40f
 clat2 lat2 0 40f
@@ -81,5 +84,12 @@ echo "min_gap_ns = $&min_gap_ns"
 
 * LAT2 must stay low through the Q1 to Q2 change
 echo "lat2_in_q2_start_v = $&lat2_gap_max"
+
+* Stage 1 samples before it first amplifies: after the release at 50 ns the
+* first Q3 falls before the first Q2 rises.
+meas tran q3_first_fall when v(q3)=$&half fall=1 td=50n
+meas tran q2_first_rise when v(q2)=$&half rise=1 td=50n
+let first_q2_after_q3_ns = (q2_first_rise - q3_first_fall) * 1e9
+echo "first_q2_after_q3_ns = $&first_q2_after_q3_ns"
 .endc
 .end

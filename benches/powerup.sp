@@ -62,7 +62,7 @@ xdut inp inn vrefp vrefn vcm ck resetb d1_1 d1_0 d2_1 d2_0 resp resn q1 q1p vdda
 xload resp resn q1 q1p vcm vdda 0 nextload
 
 .option reltol=1e-3 method=gear klu
-.tran 0.5n 1770n
+.tran 0.5n 1820n
 
 .control
 set num_threads=1
@@ -113,7 +113,7 @@ while j < 35
   unlet mq1
   meas tran mq1 find v(q1) at=$&tq1
   if mq1 > half
-    if tr < 1769e-9
+    if tr < 1819e-9
       let ts  = tck + 25e-9
       let td1 = tck + 95e-9
       let td2 = tck + 145e-9

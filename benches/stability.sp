@@ -93,7 +93,7 @@ ia_pn   0 a_drvn dc 0 ac 0
 * Stage 1 amplifies with D1 = 0 and Q4 closed, stage 2 samples residue 1 and
 * sub-ADC2 tracks it, and the next stage is off. The phases are static levels.
 xa_s1   vcm vcm a_outp a_outn a_inp a_inn vcm vcmi_a vrefp vrefn a_y1hp a_y1hn a_y1lp a_y1ln
-+       vdd 0 0 vdd 0 vdd 0 0 vdd vdd 0 0 vdd vdd 0 stage1
++       vdd 0 vdd 0 0 vdd 0 vdd 0 0 vdd vdd 0 0 vdd vdd 0 stage1
 xa_s2   a_outp a_outn a_inp a_inn vcm vcmi_a vrefp vrefn a_y2hp a_y2hn a_y2lp a_y2ln
 +       0 vdd 0 vdd 0 vdd 0 0 vdd 0 vdd 0 vdd vdd 0 mdac
 xa_c2h  a_y2hp a_y2hn 0 a_d2h a_d2hb a_c2h vdd 0 comparator
@@ -133,7 +133,7 @@ xb_s2   b_outp b_outn b_inp b_inn vcm vcmi_b vrefp vrefn b_y2hp b_y2hn b_y2lp b_
 xb_c2h  b_y2hp b_y2hn 0 b_d2h b_d2hb b_c2h vdd 0 comparator
 xb_c2l  b_y2lp b_y2ln 0 b_d2l b_d2lb b_c2l vdd 0 comparator
 xb_s1   vcm vcm b_outp b_outn b_inp b_inn vcm vcmi_b vrefp vrefn b_y1hp b_y1hn b_y1lp b_y1ln
-+       0 vdd 0 vdd 0 vdd 0 0 vdd 0 vdd 0 vdd vdd 0 stage1
++       0 vdd 0 vdd 0 vdd 0 vdd 0 0 vdd 0 vdd 0 vdd vdd 0 stage1
 xb_ns   b_outp b_outn vdd vdd vcm vdd 0 nextload
 
 rb_x1p  xb_s1.x1p vcmi_b 1g

@@ -29,7 +29,7 @@ rcm   vcm_s  vcm    50
 * CK rises at 10 ns + k * 50 ns and RESETB is released at 100 ns, so
 * conversion k starts at T(k) = 110 ns + k * 100 ns.
 vck   ck_s   0 pulse(0 {vdd} 10n {tedge} {tedge} {25n - tedge} 50n)
-vrst  rst_s  0 pwl(0 0 100n 0 {100n + tedge} {vdd})
+vrst  rst_s  0 pwl(0 0 50n 0 {50n + tedge} {vdd})
 rck   ck_s   ck     50
 rrst  rst_s  resetb 50
 
@@ -48,11 +48,11 @@ rrst  rst_s  resetb 50
 xbias    vcm vcmi ib_opamp ib_c1h ib_c1l ib_c2h ib_c2l vdda 0 bias
 
 xcontrol ck resetb d1h d1hb d1l d1lb d2h d2hb d2l d2lb
-+ q1 q1b q1p q2 q2b q2p q3 q3b q3p q4 q4b lat1 lat2 rst rstb qz
++ q1 q1b q1p q2 q2b q2p q2f q2fb q3 q3b q3p q4 q4b lat1 lat2 rst rstb qz
 + e1p e1pb e1z e1zb e1m e1mb e2p e2pb e2z e2zb e2m e2mb d1_1 d1_0 d2_1 d2_0 vddd 0 control
 
 xstage1  inp inn resp resn opip opin vcm vcmi vrefp vrefn y1hp y1hn y1lp y1ln
-+ q2 q2b q3 q3b q3p q4 q4b e1p e1pb e1z e1zb e1m e1mb vdda 0 stage1
++ q2 q2b q2f q2fb q3 q3b q3p q4 q4b e1p e1pb e1z e1zb e1m e1mb vdda 0 stage1
 
 xmdac    resp resn opip opin vcm vcmi vrefp vrefn y2hp y2hn y2lp y2ln
 + q1 q1b q1p q2 q2b q2p qz e2p e2pb e2z e2zb e2m e2mb vdda 0 mdac

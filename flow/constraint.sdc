@@ -52,7 +52,7 @@ set_false_path -hold -to $word
 # Pin loads (pF), gate estimates of the analog blocks
 # ------------------------------------------------------------------------------
 
-set_load 0.250 [get_ports Q3P]
+set_load 0.250 [get_ports {Q3P Q2F Q2FB}]
 set_load 0.100 [get_ports {Q1 Q1B Q1P Q2 Q2B Q2P Q4 Q4B}]
 set_load 0.040 [get_ports {Q3 Q3B LAT1 LAT2}]
 set_load 0.030 [get_ports {QZ E1P E1PB E1Z E1ZB E1M E1MB E2P E2PB E2Z E2ZB E2M E2MB}]

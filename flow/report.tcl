@@ -97,6 +97,11 @@ foreach pin [get_pins [all_registers -data_pins]] {
     if {[regexp {/(RESET_B|SET_B)$} $name]} {
         continue
     }
+    # The first reset synchroniser flop samples the asynchronous RESETB port.
+    set ports [get_ports -quiet -of_objects [get_nets -of_objects $pin]]
+    if {[llength $ports] == 1 && [get_full_name $ports] eq "RESETB"} {
+        continue
+    }
     incr registers
     foreach delay {max min} {
         if {[lsearch -exact $endpoints $delay:$name] < 0} {

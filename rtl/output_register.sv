@@ -12,28 +12,25 @@ module output_register (
 );
 
     logic [1:0] d1_held;
-    logic       armed;
 
     // Every register takes the CK fall, 25 ns inside both code windows: D1
     // is held from LAT1 through Q2, and D2 of the same sample through the
     // next Q1, where LAT1 is low. DOUT changes two CK periods after the
     // sample's Q3P fall, and DCLK rises one period later, mid-word.
-    // LAT1 rises as soon as RESETB is released, so DCLK waits for the first
-    // word load: then one word, never two, comes before the first sample's.
+    // RESETB here is the control's synchronised reset, released on the CK
+    // rise that starts the first Q1, so one word comes before the first
+    // sample's.
     always_ff @(negedge CK or negedge RESETB) begin
         if (!RESETB) begin
             d1_held <= 2'b01;
             DOUT    <= 4'b0101;
             DCLK    <= 1'b0;
-            armed   <= 1'b0;
         end else begin
             if (LAT1)
                 d1_held <= D1;
-            else begin
-                DOUT  <= {d1_held, D2};
-                armed <= 1'b1;
-            end
-            DCLK <= LAT1 & armed;
+            else
+                DOUT <= {d1_held, D2};
+            DCLK <= LAT1;
         end
     end
 

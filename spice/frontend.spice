@@ -11,14 +11,14 @@
 xbias    VCM VCMI ib_opamp ib_c1h ib_c1l ib_c2h ib_c2l VDDA VSS bias
 
 xcontrol CK RESETB d1h d1hb d1l d1lb d2h d2hb d2l d2lb
-+ Q1 q1b Q1P q2 q2b q2p q3 q3b q3p q4 q4b lat1 lat2 rst rstb qz
++ Q1 q1b Q1P q2 q2b q2p q2f q2fb q3 q3b q3p q4 q4b lat1 lat2 rst rstb qz
 + e1p e1pb e1z e1zb e1m e1mb e2p e2pb e2z e2zb e2m e2mb D1_1 D1_0 D2_1 D2_0 VDDD VSS control
 
 * ------------------------------------------------------------------------------
 * Stage 1, stage 2 and the shared opamp
 * ------------------------------------------------------------------------------
 xstage1  INP INN RESP RESN opip opin VCM VCMI VREFP VREFN y1hp y1hn y1lp y1ln
-+ q2 q2b q3 q3b q3p q4 q4b e1p e1pb e1z e1zb e1m e1mb VDDA VSS stage1
++ q2 q2b q2f q2fb q3 q3b q3p q4 q4b e1p e1pb e1z e1zb e1m e1mb VDDA VSS stage1
 
 xmdac    RESP RESN opip opin VCM VCMI VREFP VREFN y2hp y2hn y2lp y2ln
 + Q1 q1b Q1P q2 q2b q2p qz e2p e2pb e2z e2zb e2m e2mb VDDA VSS mdac

@@ -5,7 +5,7 @@
 * Sizing figures are those of sampler.spice (ss_cold, kit-model operating points).
 
 .subckt stage1_switches CSP CFP CSN CFN AHP ALP AHN ALN BHP BLP BHN BLN X1P X1N
-+ OUTP OUTN OPIP OPIN VCM VREFP VREFN Q2 Q2B Q4 Q4B
++ OUTP OUTN OPIP OPIN VCM VREFP VREFN Q2 Q2B Q2F Q2FB Q4 Q4B
 + E1P E1PB E1Z E1ZB E1M E1MB VDDA VSS
 
 * ------------------------------------------------------------------------------
@@ -15,11 +15,12 @@
 * X1P to OPIN and X1N to OPIP for negative feedback. W=20: 145 ohm at ss_cold.
 xmopp    X1P  Q2   OPIN VSS  sky130_fd_pr__nfet_01v8  w=20 l=0.15 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xmopn    X1N  Q2   OPIP VSS  sky130_fd_pr__nfet_01v8  w=20 l=0.15 as=5.8 ad=5.8 ps=40.58 pd=40.58
-* Cf output gate, low-Vt W=40+40: 300 ohm at ss_cold keeps its pole near 1 GHz
-xmcfpn   CFP  Q2   OUTP VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.35 as=11.6 ad=11.6 ps=80.58 pd=80.58
-xmcfpp   CFP  Q2B  OUTP VDDA sky130_fd_pr__pfet_01v8_lvt  w=40 l=0.35 as=11.6 ad=11.6 ps=80.58 pd=80.58
-xmcfnn   CFN  Q2   OUTN VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.35 as=11.6 ad=11.6 ps=80.58 pd=80.58
-xmcfnp   CFN  Q2B  OUTN VDDA sky130_fd_pr__pfet_01v8_lvt  w=40 l=0.35 as=11.6 ad=11.6 ps=80.58 pd=80.58
+* Cf output gate, low-Vt W=40+40: 300 ohm at ss_cold keeps its pole near 1 GHz.
+* Q2F is Q2 that also stays high in reset, so Cf then holds the output's VCM.
+xmcfpn   CFP  Q2F  OUTP VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.35 as=11.6 ad=11.6 ps=80.58 pd=80.58
+xmcfpp   CFP  Q2FB OUTP VDDA sky130_fd_pr__pfet_01v8_lvt  w=40 l=0.35 as=11.6 ad=11.6 ps=80.58 pd=80.58
+xmcfnn   CFN  Q2F  OUTN VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.35 as=11.6 ad=11.6 ps=80.58 pd=80.58
+xmcfnp   CFN  Q2FB OUTN VDDA sky130_fd_pr__pfet_01v8_lvt  w=40 l=0.35 as=11.6 ad=11.6 ps=80.58 pd=80.58
 
 * ------------------------------------------------------------------------------
 * MDAC1 reference switches on the Cs plates

@@ -107,6 +107,16 @@ def test_ideal_record_passes():
     assert lsb_error(instants, reconstruct.rebuild(d1, d2, residue2)) < 0.01
 
 
+def test_error_of_each_sample_is_returned():
+    instants, d1, d2, residue2 = ideal_record()
+    rebuilt = reconstruct.rebuild(d1, d2, residue2)
+    rebuilt[0] += 3 * reconstruct.LSB
+    error, _, _, _, errors = reconstruct.fit_error(instants, rebuilt, AMPLITUDE, FREQUENCY)
+    assert np.argmax(np.abs(errors)) == 0
+    assert errors[0] / reconstruct.LSB > 1
+    assert error == pytest.approx(abs(errors[0]))
+
+
 @pytest.mark.parametrize("damage", ["constant", "halved", "inverted"])
 def test_damaged_record_fails(damage):
     instants, d1, d2, residue2 = ideal_record()

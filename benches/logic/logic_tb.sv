@@ -21,6 +21,12 @@ module logic_tb;
     localparam int  SAMPLES     = WARMUP + CONVERSIONS + 8;
     localparam int  REPORTED    = 10;
 
+    // After the record RESETB is pulsed low RELEASES times and released at
+    // offsets spread over one conversion, some just before a CK edge.
+    localparam int  RELEASES    = 16;
+    localparam real RESET_LOW   = 120000.0;
+    localparam real WATCH       = 4 * CK_PERIOD;
+
     // A word is taken at the DCLK rise three CK periods after its Q3P fall.
     localparam real LATENCY     = 3 * CK_PERIOD;
 
@@ -54,11 +60,23 @@ module logic_tb;
     // instead, which keeps the order that the delay-buffer chains set.
     string sdf_file;
 
+    logic recording = 1'b0;
+
     initial begin
         if (!$value$plusargs("sdf=%s", sdf_file))
             $fatal(1, "logic_tb: +sdf=FILE is required");
         $sdf_annotate(sdf_file, dut);
         #(RESET_TIME) RESETB = 1'b1;
+        recording = 1'b1;
+        #((WARMUP + CONVERSIONS + 3) * 2 * CK_PERIOD);
+        recording = 1'b0;
+        for (int i = 0; i < RELEASES; i++) begin
+            RESETB = 1'b0;
+            #(RESET_LOW) check_reset_state();
+            #(real'(i) * 2 * CK_PERIOD / real'(RELEASES) + (i % 2 ? -100.0 : 50.0)) RESETB = 1'b1;
+            #(WATCH);
+        end
+        finish_run();
     end
 
     // ---------------------------------------------------------------------
@@ -66,6 +84,8 @@ module logic_tb;
     // ---------------------------------------------------------------------
 
     int failures        = 0;
+    int reset_checks    = 0;
+    int release_checks  = 0;
     int overlap_checks  = 0;
     int sampling_checks = 0;
     int q4_checks       = 0;
@@ -95,12 +115,12 @@ module logic_tb;
     // Q1 and Q2 never overlap
     // ---------------------------------------------------------------------
 
-    always @(posedge Q1) if (RESETB) begin
+    always @(posedge Q1) if (RST === 1'b0) begin
         overlap_checks++;
         if (Q2 !== 1'b0) fail("Q1 rises while Q2 is not low");
     end
 
-    always @(posedge Q2) if (RESETB) begin
+    always @(posedge Q2) if (RST === 1'b0) begin
         overlap_checks++;
         if (Q1 !== 1'b0) fail("Q2 rises while Q1 is not low");
     end
@@ -109,7 +129,7 @@ module logic_tb;
     // Q3P falls before Q3
     // ---------------------------------------------------------------------
 
-    always @(negedge Q3) if (RESETB) begin
+    always @(negedge Q3) if (RST === 1'b0) begin
         sampling_checks++;
         if (Q3P !== 1'b0 || q3p_fall <= q3_rise || q3p_fall >= $realtime)
             fail("Q3 falls before Q3P");
@@ -119,7 +139,7 @@ module logic_tb;
     // Q4 falls after LAT1 rises
     // ---------------------------------------------------------------------
 
-    always @(negedge Q4) if (RESETB) begin
+    always @(negedge Q4) if (RST === 1'b0) begin
         q4_checks++;
         if (LAT1 !== 1'b1 || lat1_rise <= q4_rise || lat1_rise >= $realtime)
             fail("Q4 falls before LAT1 rises");
@@ -130,7 +150,7 @@ module logic_tb;
     // ---------------------------------------------------------------------
 
     // Taken at the CK fall, the middle of each amplify phase
-    always @(negedge CK) if (RESETB) begin
+    always @(negedge CK) if (RST === 1'b0) begin
         if (Q2 === 1'b1) begin
             dac_checks++;
             case ({E1P, E1Z, E1M})
@@ -162,19 +182,21 @@ module logic_tb;
         code2[k] = 2'bxx;
     end
 
-    always @(negedge Q3P) if (RESETB) begin
+    always @(negedge Q3P) if (RST === 1'b0) begin
         q3p_fall = $realtime;
-        if (samples < SAMPLES) sampled_at[samples] = $realtime;
-        samples++;
+        if (recording) begin
+            if (samples < SAMPLES) sampled_at[samples] = $realtime;
+            samples++;
+        end
     end
 
     // The model updates its outputs on the same strobe edge, so they are
     // read a little later.
-    always @(posedge LAT1) if (RESETB && samples > 0 && samples <= SAMPLES) begin
+    always @(posedge LAT1) if (recording && samples > 0 && samples <= SAMPLES) begin
         #(DECIDE_WAIT) code1[samples - 1] = {d1h, d1l};
     end
 
-    always @(posedge LAT2) if (RESETB && samples > 0 && samples <= SAMPLES) begin
+    always @(posedge LAT2) if (recording && samples > 0 && samples <= SAMPLES) begin
         #(DECIDE_WAIT) code2[samples - 1] = {d2h, d2l};
     end
 
@@ -182,7 +204,7 @@ module logic_tb;
     // Output word at the stated latency
     // ---------------------------------------------------------------------
 
-    always @(posedge DCLK) if (RESETB) begin : word_check
+    always @(posedge DCLK) if (recording) begin : word_check
         int k;
         k = samples - 1;
         while (k >= 0 && k < SAMPLES && sampled_at[k] > $realtime - LATENCY + CK_PERIOD / 4)
@@ -200,13 +222,49 @@ module logic_tb;
     end
 
     // ---------------------------------------------------------------------
+    // Reset state and the first phases after each release
+    // ---------------------------------------------------------------------
+
+    // In reset no phase runs, the bottom plates are closed and both stages
+    // hold their Cs plates at VCM and Cf on the held output.
+    task automatic check_reset_state();
+        reset_checks++;
+        if ({RST, Q3P, Q2P, Q2F, E1Z, E2Z, QZ} !== 7'b1111111 ||
+            {Q1, Q2, Q3, Q4, LAT1, LAT2, Q2FB, E1P, E1M, E2P, E2M} !== 11'b0)
+            fail($sformatf("reset state: RST Q3P Q2P Q2F E1Z E2Z QZ %b%b%b%b%b%b%b, Q1 Q2 Q3 Q4 LAT1 LAT2 %b%b%b%b%b%b",
+                           RST, Q3P, Q2P, Q2F, E1Z, E2Z, QZ, Q1, Q2, Q3, Q4, LAT1, LAT2));
+    endtask
+
+    // Stage 1 samples before it ever amplifies: after a release the first
+    // Q3 must rise inside the first Q1 and fall before the first Q2 rises.
+    logic awaiting_q3 = 1'b0;
+    logic q3_in_q1    = 1'b0;
+
+    always @(posedge RESETB) if (!recording && $realtime > RESET_TIME) begin
+        awaiting_q3 = 1'b1;
+        q3_in_q1    = 1'b0;
+    end
+
+    always @(posedge Q3) if (awaiting_q3) q3_in_q1 = (Q1 === 1'b1);
+
+    always @(negedge Q3) if (awaiting_q3) begin
+        awaiting_q3 = 1'b0;
+        release_checks++;
+        if (!q3_in_q1) fail("the first Q3 after a release is not inside Q1");
+    end
+
+    always @(posedge Q2) if (awaiting_q3) fail("Q2 rises before the first Q3 after a release");
+
+    // ---------------------------------------------------------------------
     // Result
     // ---------------------------------------------------------------------
 
     // Every check must run once a conversion at least, so a missing edge
     // counts as failed checks.
-    initial begin
-        #(RESET_TIME + (WARMUP + CONVERSIONS + 3) * 2 * CK_PERIOD);
+    task automatic finish_run();
+        if (awaiting_q3)                   failures++;
+        if (reset_checks < RELEASES)       failures += RELEASES - reset_checks;
+        if (release_checks < RELEASES)     failures += RELEASES - release_checks;
         if (word_checks < CONVERSIONS)     failures += CONVERSIONS - word_checks;
         if (overlap_checks < CONVERSIONS)  failures += CONVERSIONS - overlap_checks;
         if (sampling_checks < CONVERSIONS) failures += CONVERSIONS - sampling_checks;
@@ -217,8 +275,10 @@ module logic_tb;
         $display("q4_checks = %0d", q4_checks);
         $display("dac_checks = %0d", dac_checks);
         $display("word_checks = %0d", word_checks);
+        $display("reset_checks = %0d", reset_checks);
+        $display("release_checks = %0d", release_checks);
         $display("failures = %0d", failures);
         $finish;
-    end
+    endtask
 
 endmodule

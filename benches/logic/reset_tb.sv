@@ -14,7 +14,7 @@ module reset_tb;
     localparam real RESET_TIME = 100000.0;
     localparam int  WATCHED    = 6;
     localparam real STEP       = 5000.0;
-    localparam int  OUTPUTS    = 37;
+    localparam int  OUTPUTS    = 39;
 
     // ---------------------------------------------------------------------
     // Logic and model
@@ -37,14 +37,14 @@ module reset_tb;
     // ---------------------------------------------------------------------
 
     wire [OUTPUTS-1:0] outputs = {
-        Q1, Q1B, Q1P, Q2, Q2B, Q2P, Q3, Q3B, Q3P, Q4, Q4B,
+        Q1, Q1B, Q1P, Q2, Q2B, Q2P, Q2F, Q2FB, Q3, Q3B, Q3P, Q4, Q4B,
         LAT1, LAT2, RST, RSTB, QZ,
         E1P, E1PB, E1Z, E1ZB, E1M, E1MB, E2P, E2PB, E2Z, E2ZB, E2M, E2MB,
         D1, D2, DOUT, DCLK
     };
 
     string names [0:OUTPUTS-1] = '{
-        "Q1", "Q1B", "Q1P", "Q2", "Q2B", "Q2P", "Q3", "Q3B", "Q3P", "Q4", "Q4B",
+        "Q1", "Q1B", "Q1P", "Q2", "Q2B", "Q2P", "Q2F", "Q2FB", "Q3", "Q3B", "Q3P", "Q4", "Q4B",
         "LAT1", "LAT2", "RST", "RSTB", "QZ",
         "E1P", "E1PB", "E1Z", "E1ZB", "E1M", "E1MB", "E2P", "E2PB", "E2Z", "E2ZB", "E2M", "E2MB",
         "D1[1]", "D1[0]", "D2[1]", "D2[0]", "DOUT[3]", "DOUT[2]", "DOUT[1]", "DOUT[0]", "DCLK"

@@ -83,7 +83,7 @@ rs_inn  s_srcn  s_inn  50
 xs      s_inp s_inn s_csp s_cfp s_csn s_cfn s_ahp s_alp s_ahn s_aln s_bhp s_blp s_bhn s_bln
 +       s_x1p s_x1n s_y1hp s_y1hn s_y1lp s_y1ln vcmi_s s_q3 s_q3b s_q3p vdda_s 0 sampler
 xs_sw   s_csp s_cfp s_csn s_cfn s_ahp s_alp s_ahn s_aln s_bhp s_blp s_bhn s_bln s_x1p s_x1n
-+       vcm vcm s_opip s_opin vcm vrefp vrefn 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd vdda_s 0 stage1_switches
++       vcm vcm s_opip s_opin vcm vrefp vrefn 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd vdda_s 0 stage1_switches
 rs_opip s_opip vcmi_s 1g noisy=0
 rs_opin s_opin vcmi_s 1g noisy=0
 
@@ -97,7 +97,7 @@ es_nn   s_nn 0 vol='(v(s_csn) + v(s_cfn))/2 - v(s_x1n)'
 
 xa      a_inp a_inn a_outp a_outn a_outp a_outn vcm vcmi_a ibias_a a_q1 a_q1b a_q2 a_q2b rst rstb vdda_a 0 opamp
 xa_s1   vcm vcm a_outp a_outn a_inp a_inn vcm vcmi_a vrefp vrefn a_y1hp a_y1hn a_y1lp a_y1ln
-+       vdd 0 0 vdd 0 vdd 0 0 vdd vdd 0 0 vdd vdd 0 stage1
++       vdd 0 vdd 0 0 vdd 0 vdd 0 0 vdd vdd 0 0 vdd vdd 0 stage1
 xa_s2   a_outp a_outn a_inp a_inn vcm vcmi_a vrefp vrefn a_y2hp a_y2hn a_y2lp a_y2ln
 +       0 vdd 0 vdd 0 vdd 0 0 vdd 0 vdd 0 vdd vdd 0 mdac
 xa_c2h  a_y2hp a_y2hn 0 a_d2h a_d2hb a_c2h vdd 0 comparator
@@ -128,7 +128,7 @@ xb_s2   b_outp b_outn b_inp b_inn vcm vcmi_b vrefp vrefn b_y2hp b_y2hn b_y2lp b_
 xb_c2h  b_y2hp b_y2hn 0 b_d2h b_d2hb b_c2h vdd 0 comparator
 xb_c2l  b_y2lp b_y2ln 0 b_d2l b_d2lb b_c2l vdd 0 comparator
 xb_s1   vcm vcm b_outp b_outn b_inp b_inn vcm vcmi_b vrefp vrefn b_y1hp b_y1hn b_y1lp b_y1ln
-+       0 vdd 0 vdd 0 vdd 0 0 vdd 0 vdd 0 vdd vdd 0 stage1
++       0 vdd 0 vdd 0 vdd 0 vdd 0 0 vdd 0 vdd 0 vdd vdd 0 stage1
 xb_ns   b_outp b_outn vdd vdd vcm vdd 0 nextload
 rb_x1p  xb_s1.x1p vcmi_b 1g noisy=0
 rb_x1n  xb_s1.x1n vcmi_b 1g noisy=0

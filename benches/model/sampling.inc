@@ -79,7 +79,7 @@ ve1mb    e1mb  0  {vdd}
 xdut     inp inn csp cfp csn cfn ahp alp ahn aln bhp blp bhn bln
 +        x1p x1n y1hp y1hn y1lp y1ln vcmi q3 q3b q3p vdda 0  sampler
 xswitch  csp cfp csn cfn ahp alp ahn aln bhp blp bhn bln x1p x1n
-+        outp outn opip opin vcm vrefp vrefn q2 q2b q4 q4b
++        outp outn opip opin vcm vrefp vrefn q2 q2b q2 q2b q4 q4b
 +        e1p e1pb e1z e1zb e1m e1mb vdda 0  stage1_switches
 
 * Preamp inputs crossed as in the front end
