@@ -41,10 +41,13 @@ xmo5  IB_C2L   vbp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32
 * ------------------------------------------------------------------------------
 * VCMI = 2/3 VCM
 * ------------------------------------------------------------------------------
-* Three equal units match over process; about 9 uA from VCM.
-xrd1  VCM  VCMI VSS  sky130_fd_pr__res_high_po w=0.69 l=16                                  $ top unit
-xrd2  VCMI mid  VSS  sky130_fd_pr__res_high_po w=0.69 l=16                                  $ bottom units
-xrd3  mid  VSS  VSS  sky130_fd_pr__res_high_po w=0.69 l=16
+* Three equal units match over process; 125 uA from VCM at tt.
+* 1.6 kohm at VCMI settles the 40 mV kick of each Q1 start in 6 ns. With 8 kohm
+* units VCMI sat 25 mV higher in run than in reset, and the first sample after
+* reset came 15 ps late through the bottom-plate switches (1.28 LSB, typ bench).
+xrd1  VCM  VCMI VSS  sky130_fd_pr__res_high_po w=0.69 l=4                                   $ top unit
+xrd2  VCMI mid  VSS  sky130_fd_pr__res_high_po w=0.69 l=4                                   $ bottom units
+xrd3  mid  VSS  VSS  sky130_fd_pr__res_high_po w=0.69 l=4
 xcd1  VCMI VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                         $ decoupling, 2 x 1.8 pF
 xcd2  VCMI VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
