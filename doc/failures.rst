@@ -466,3 +466,78 @@ ended. At ff_hot the next stage's top plates were then already 16 to 20 mV
 from RESP/RESN, because its bottom-plate phase Q1P falls before Q1, and the
 load-follow check gave no figure. The residues are now read 1 ns before the
 phase ends, where the plates follow within 0.01 mV.
+
+9 Reset sequence and first conversion
+=====================================
+
+9.1 Amplify phase before the first sample
+-----------------------------------------
+
+The divider was reset into its Q2 state, and Q2 is the NOR of the divider, the
+Q1 feedback and RST, so Q2 rose as soon as RESETB was released, about 10 ns
+before the first CK rise. Stage 1 then amplified Cs and Cf plates that held no
+sample, RESP reached 1.65 V, and at the first Q3 the floating Cf plate was
+pushed to 2.07 V (2.079 V across xmcfpn at ss, 1.71 V, -40 C with res and cap
+low, corners bench at the crossings). The reset is now released on a CK rise
+through two flip-flops into the divider's Q1 state, Q1 is gated by RST, and in
+reset the decoders hold the Cs plates at VCM and the new phase Q2F holds the Cf
+plates on the output held at VCM. The worst own device at those crossings is
+now 1.81 and 1.87 V.
+
+9.2 Q2 closer to the Q4 fall
+----------------------------
+
+The divider with a set input and the Q1 gate with RST made Q2 rise 50 ps
+sooner, and the Q4-fall to Q2-rise gap fell from 0.273 to 0.232 ns at ff_hot
+(phases bench), which left nothing over the 0.2 ns rule at the fastest
+crossing. Swapping the outputs of a reset flip-flop instead gave 0.223 ns. One
+buffer more in the Q1 feedback chain gives 0.265 ns.
+
+9.3 Reset-to-output delay not annotated in Icarus
+-------------------------------------------------
+
+With D and RESET_B of the first synchroniser flip-flop on one net, Icarus
+reported that it could not match the RESET_B to Q path of the SDF, and the
+logic bench stopped. D now takes the RESETB pin and RESET_B its buffer.
+
+9.4 Untimed synchroniser input
+------------------------------
+
+The flow's timing report requires a timed path to every register data input,
+and the first synchroniser flip-flop samples RESETB, which is asynchronous and
+a false path. The report now passes over a data input whose only port is
+RESETB, and still times the divider's set against CK (0.44 ns removal slack at
+the fast corner).
+
+9.5 First sample after reset late
+---------------------------------
+
+With the new reset the first conversion rebuilt 1.28 LSB off at tt (typ bench,
+recorded from the first conversion), where every later one stayed within
+0.4 LSB. Its stage-1 residue sat 7 mV below the pattern of the other 23
+samples, in proportion to the input slope, so the sample was about 17 ps late.
+The same run with 10 ps breakpoints around each sampling instant left the
+same error, so it is not the time step. The bottom plates kick VCMI by about
+40 mV at every Q1 start, and the 5.4 kohm divider settled it with 19 ns, so
+VCMI stood 25 to 45 mV above its DC level at each sampling instant in run but
+at its DC level for the first sample after reset; the bottom-plate switches,
+whose gate falls at 5 V/ns, then opened about 10 ps later, and Q3P itself fell
+5 ps later. The divider units are now four times shorter (1.6 kohm at VCMI,
+125 uA from VCM), and the first conversion rebuilds within 0.32 LSB (typ) and
+0.13 LSB (corners, every corner).
+
+9.6 No conversion checked after the reset pulse
+-----------------------------------------------
+
+The power-up bench checks the conversions from the third after the release at
+1400 ns. The synchroniser delays the first conversion to the CK rise at
+1460 ns, which left the third one past the end of the record, and the row
+would have had no value. The record now ends at 1820 ns.
+
+9.7 Main job on a fresh clone
+-----------------------------
+
+`make typ` on a fresh clone stopped at once, because only `make test` drew the
+sampler that every bench simulates extracted. Each target that runs a bench now
+depends on the sampler's GDS as a file target, and a unit test runs `make -n`
+of each such target on a tree with no build folder.
