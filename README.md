@@ -149,8 +149,9 @@ faults: a fifth Cf unit on each side of MDAC1, drawn in both views, which the
 model's SNDR must catch, and a Q3P gate on the late CK tap, which the logic
 testbench must catch. `signoff run signoff/sampler.toml` checks the drawn
 sampler (DRC, LVS, extraction), runs the path difference on it at every
-corner, and plants the two faults that it must catch (an SS switch sized for
-C1b in both views, and an input strap drawn over a comparator column). Each
+corner, and plants the three faults that it must catch (an SS switch sized for
+C1b and a boost capacitor with its bottom plate left unconnected, each in both
+views, and an input strap drawn over a comparator column). Each
 holds its figures to the locked limits in signoff/*.limits.toml. The last line
 of each is its verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means
 that everything that failed stands in signoff/pending.
