@@ -11,7 +11,7 @@ CORNERS  := tt,ss_cold,ff_hot
 CROSSINGS := ss_hot_1v71,ss_cold_1v89,ff_hot_1v71,ff_cold_1v89,sf_typ,fs_typ,ss_cold_rc_low,ff_hot_rc_high
 
 .PHONY: all deps typ corners crossings mismatch sweep-bottom-plate threshold-network test unit netlist check-netlist signoff plots clean \
-        model sndr logic flow datasheet path-frequency
+        model sndr logic flow datasheet path-frequency powerup-slow-ramp
 
 all: test
 
@@ -86,6 +86,12 @@ threshold-network: deps $(GDS)
 	$(PYTHON) -m arete.tables build/network/spec/values.csv --source "make threshold-network" --summary \
 	    --title "Comparator threshold error in the front end's own networks, extracted sampler" \
 	    > doc/threshold_network.rst
+
+# A 100 us supply ramp with RESETB tied high at ss_cold, about 4 CPU hours
+powerup-slow-ramp: deps $(GDS)
+	signoff sim benches/powerup_slow_ramp.toml powerup_slow_ramp --corner ss_cold --out build/powerup_slow_ramp; \
+	$(PYTHON) -m arete.tables build/powerup_slow_ramp/spec/values.csv --source "make powerup-slow-ramp" \
+	    --title "Front end from a 100 us supply ramp with RESETB tied high, extracted sampler" > doc/powerup_slow_ramp.rst
 
 mismatch: deps $(GDS)
 	signoff sim benches/mismatch.toml sampling capratio --corner tt --samples 10 --out build/mismatch; \

@@ -134,6 +134,7 @@ requirements.txt where they are missing.
 | `make crossings` | the block benches and the corners bench at the eight crossings of the supply, temperature and process ranges (doc/crossings.rst) |
 | `make mismatch` | path difference and capacitor ratios over 10 fixed-seed samples at tt (doc/mismatch.rst) |
 | `make threshold-network` | comparator thresholds in the real networks, 20 samples at each corner (doc/threshold_network.rst) |
+| `make powerup-slow-ramp` | the whole front end through a 100 us supply ramp with RESETB tied high at ss_cold, about 4 CPU hours (doc/powerup_slow_ramp.rst) |
 | `make sweep-bottom-plate` | the Y1 bottom-plate width at 19.2, 24 and 28.8 um (doc/sweep_bottom_plate.rst) |
 | `make path-frequency` | the path difference at tt from 3.75 to 73.75 MHz (doc/path_frequency_tt.png) |
 | `make netlist`, `make plots`, `make layout-png` | the logic's SPICE from rtl/control.sv, and the datasheet's plots |
