@@ -10,6 +10,7 @@ powerup_slow_ramp: front end from a 100 us supply ramp with RESETB high
 .param tedge = 100p
 .param ramp  = 100u
 .param tail  = 1.5u
+
 * In the control section the node ramp hides a vector of the same name, so
 * the end of the ramp goes there as ramp_end.
 .csparam ramp_end = {ramp}
