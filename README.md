@@ -61,9 +61,12 @@ The project's own rows hold at every corner: the worst device voltage is
 1.97 V at ff_hot against the design rule of 1.98 V (corners bench), the
 smallest gap between phase edges is 0.26 ns (0.22 ns over the crossings), and
 the front end comes up right with RESETB tied high and after a reset pulse
-(power-up bench, ss_cold). The stretch SFDR is missed at ss_cold, where the
-fitted third-order tracking term of the MDAC1 path is largest; stretch rows
-gate nothing. Every part not built or not met stands in
+(power-up bench, ss_cold). Through a 100 us supply ramp with RESETB tied high
+(`make powerup-slow-ramp`, ss_cold, extracted sampler, outside CI) the bias
+core starts at 71.4 us, the codes are right from 85.3 us (1.46 V), and none of
+the 12 conversions checked at full supply is wrong. The stretch SFDR is missed
+at ss_cold, where the fitted third-order tracking term of the MDAC1 path is
+largest; stretch rows gate nothing. Every part not built or not met stands in
 [signoff/pending](signoff/pending) with its reason, among them the threshold
 search in the real networks, which runs outside CI (38.5, 35.5 and 31.5 mV at
 tt, ss_cold and ff_hot).
@@ -134,7 +137,7 @@ requirements.txt where they are missing.
 | `make crossings` | the block benches and the corners bench at the eight crossings of the supply, temperature and process ranges (doc/crossings.rst) |
 | `make mismatch` | path difference and capacitor ratios over 10 fixed-seed samples at tt (doc/mismatch.rst) |
 | `make threshold-network` | comparator thresholds in the real networks, 20 samples at each corner (doc/threshold_network.rst) |
-| `make powerup-slow-ramp` | the whole front end through a 100 us supply ramp with RESETB tied high at ss_cold, about 4 CPU hours (doc/powerup_slow_ramp.rst) |
+| `make powerup-slow-ramp` | the whole front end through a 100 us supply ramp with RESETB tied high at ss_cold, about 105 CPU minutes (doc/powerup_slow_ramp.rst) |
 | `make sweep-bottom-plate` | the Y1 bottom-plate width at 19.2, 24 and 28.8 um (doc/sweep_bottom_plate.rst) |
 | `make path-frequency` | the path difference at tt from 3.75 to 73.75 MHz (doc/path_frequency_tt.png) |
 | `make netlist`, `make plots`, `make layout-png` | the logic's SPICE from rtl/control.sv, and the datasheet's plots |
