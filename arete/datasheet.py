@@ -25,7 +25,8 @@ MODEL_SAMPLES = 1024
 
 UNITS = {
     "vref": ("V", 1), "swing": ("V", 1), "jitter": ("ps", 1e12),
-    "s1_tau_m": ("ps", 1e12), "s1_tau_s": ("ps", 1e12), "s1_tau1": ("ps/V", 1e12), "s1_tau2": ("ps/V^2", 1e12),
+    "s1_tau_rc": ("ps", 1e12), "s1_tau_m": ("ps", 1e12), "s1_tau_s": ("ps", 1e12),
+    "s1_tau1": ("ps/V", 1e12), "s1_tau2": ("ps/V^2", 1e12),
     "s1_gain": ("", 1), "s1_dac": ("", 1), "s1_offset": ("mV", 1e3), "s1_slew": ("V/us", 1e-6),
     "s1_tau": ("ns", 1e9), "s1_noise": ("uV rms", 1e6), "s1_th_h": ("V", 1), "s1_th_l": ("V", 1),
     "s2_gain": ("", 1), "s2_dac": ("", 1), "s2_offset": ("mV", 1e3), "s2_slew": ("V/us", 1e-6),

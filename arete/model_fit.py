@@ -9,7 +9,7 @@ from scipy import optimize
 
 NAMES = (
     "vref", "swing", "jitter",
-    "s1_tau_m", "s1_tau_s", "s1_tau1", "s1_tau2",
+    "s1_tau_rc", "s1_tau_m", "s1_tau_s", "s1_tau1", "s1_tau2",
     "s1_gain", "s1_dac", "s1_offset", "s1_slew", "s1_tau", "s1_noise", "s1_th_h", "s1_th_l",
     "s2_gain", "s2_dac", "s2_offset", "s2_slew", "s2_tau", "s2_noise", "s2_th_h", "s2_th_l",
 )

@@ -32,7 +32,7 @@ module frontend_model (
     // -------------------------------------------------------------------------
 
     real vref, swing, jitter;
-    real s1_tau_m, s1_tau_s, s1_tau1, s1_tau2;
+    real s1_tau_rc, s1_tau_m, s1_tau_s, s1_tau1, s1_tau2;
     real s1_gain, s1_dac, s1_offset, s1_slew, s1_tau, s1_noise, s1_th_h, s1_th_l;
     real s2_gain, s2_dac, s2_offset, s2_slew, s2_tau, s2_noise, s2_th_h, s2_th_l;
 
@@ -136,6 +136,15 @@ module frontend_model (
         return -step * $exp(-duration / tau);
     endfunction
 
+    // Input behind the tracking pole that both paths share (source resistance
+    // and input switches into the sampling capacitors), exact for the sine
+    // that drives the model.
+    function automatic real tracked(input real t);
+        real w;
+        w = 2.0 * PI * frequency;
+        return offset + amplitude * $sin(w * t + phase - $atan(w * s1_tau_rc)) / $sqrt(1.0 + (w * s1_tau_rc) ** 2);
+    endfunction
+
     function automatic real clip(input real value);
         if (value > swing) return swing;
         if (value < -swing) return -swing;
@@ -171,6 +180,7 @@ module frontend_model (
         vref      = lookup("vref");
         swing     = lookup("swing");
         jitter    = lookup("jitter");
+        s1_tau_rc = lookup("s1_tau_rc");
         s1_tau_m  = lookup("s1_tau_m");
         s1_tau_s  = lookup("s1_tau_s");
         s1_tau1   = lookup("s1_tau1");
@@ -196,6 +206,7 @@ module frontend_model (
             if (!file_used[i]) $fatal(1, "frontend_model: %s: unknown parameter %s", params_path, file_names[i]);
         if (s1_slew <= 0.0 || s1_tau <= 0.0 || s2_slew <= 0.0 || s2_tau <= 0.0)
             $fatal(1, "frontend_model: %s: slew and tau must be positive", params_path);
+        if (s1_tau_rc < 0.0) $fatal(1, "frontend_model: %s: s1_tau_rc must not be negative", params_path);
     end
 
     // -------------------------------------------------------------------------
@@ -222,14 +233,15 @@ module frontend_model (
     // Stage 1
     // -------------------------------------------------------------------------
 
+    // Each path holds the tracked input of its own delay before the Q3P fall.
+    // The MDAC1 delay moves with the input, which gives the second- and
+    // third-order tracking distortion.
     always @(negedge q3p) begin : sampling
-        real t, angle, v, slope;
+        real t, v;
         t = $realtime * TIME_UNIT + jitter * gaussian();
-        angle = 2.0 * PI * frequency * t + phase;
-        v = offset + amplitude * $sin(angle);
-        slope = 2.0 * PI * frequency * amplitude * $cos(angle);
-        vm1 = v - slope * (s1_tau_m + s1_tau1 * v + s1_tau2 * v * v) + s1_noise * gaussian();
-        vs1 = v - slope * s1_tau_s;
+        v = tracked(t - s1_tau_m);
+        vm1 = tracked(t - s1_tau_m - s1_tau1 * v - s1_tau2 * v * v) + s1_noise * gaussian();
+        vs1 = tracked(t - s1_tau_s);
         index1 = taken;
         taken++;
     end

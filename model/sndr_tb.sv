@@ -29,10 +29,12 @@ module sndr_tb;
     // Options
     // -------------------------------------------------------------------------
 
-    string out_path, levels_path;
+    string out_path, levels_path, record_path;
     int    out, samples, cycles, conversions, recorded;
-    bit    level_mode;
+    bit    level_mode, record_mode;
     real   levels [$];
+    real   falls [$], starts [$];
+    int    decisions [$];
 
     function automatic int decision(input logic high, input logic low);
         return int'(high) + int'(low) - 1;
@@ -59,12 +61,40 @@ module sndr_tb;
         if (levels.size() == 0) $fatal(1, "sndr_tb: %s holds no level", levels_path);
     endtask
 
+    // One line a conversion of a transistor record: its Q3P fall within the
+    // conversion (ps), its D1 and the output where its Q2 began (V). Both
+    // replace the model's own, so that the record compares stage 1 alone.
+    task automatic read_record();
+        int  fd, decision;
+        real fall, start;
+        fd = $fopen(record_path, "r");
+        if (fd == 0) $fatal(1, "sndr_tb: cannot open %s", record_path);
+        while ($fscanf(fd, "%f %d %f", fall, decision, start) == 3) begin
+            if (fall < 2000.0 || fall > 47000.0 || decision < -1 || decision > 1)
+                $fatal(1, "sndr_tb: %s: line %0d is out of range", record_path, falls.size() + 1);
+            falls.push_back(fall);
+            decisions.push_back(decision);
+            starts.push_back(start);
+        end
+        if (!$feof(fd)) $fatal(1, "sndr_tb: %s: cannot read line %0d", record_path, falls.size() + 1);
+        $fclose(fd);
+        if (falls.size() == 0) $fatal(1, "sndr_tb: %s holds no conversion", record_path);
+    endtask
+
     task automatic read_options();
         if (!$value$plusargs("out=%s", out_path)) $fatal(1, "sndr_tb: +out=FILE is required");
         level_mode = $value$plusargs("levels=%s", levels_path);
+        record_mode = $value$plusargs("record=%s", record_path);
+        if (level_mode && record_mode) $fatal(1, "sndr_tb: +levels and +record exclude each other");
         if (level_mode) begin
             read_levels();
             conversions = levels.size();
+        end else if (record_mode) begin
+            read_record();
+            conversions = falls.size();
+            if (!$value$plusargs("frequency=%f", frequency)) $fatal(1, "sndr_tb: +record needs +frequency=HZ");
+            if (!$value$plusargs("phase=%f", phase)) $fatal(1, "sndr_tb: +record needs +phase=RAD");
+            if (!$value$plusargs("amplitude=%f", amplitude)) $fatal(1, "sndr_tb: +record needs +amplitude=V");
         end else begin
             if (!$value$plusargs("samples=%d", samples)) samples = 1024;
             if (!$value$plusargs("cycles=%d", cycles)) $fatal(1, "sndr_tb: +cycles=M or +levels=FILE is required");
@@ -83,25 +113,34 @@ module sndr_tb;
     // -------------------------------------------------------------------------
 
     // One 100 ns conversion: Q1 (stage 2 of the previous sample) and Q3P
-    // from 1 ns, MDAC1 amplifies in Q2.
-    real vstart1;
+    // from 1 ns, MDAC1 amplifies in Q2. A record moves each Q3P fall to the
+    // transistors' own instant.
+    real vstart1, fall;
 
     initial begin
         read_options();
         for (int k = 0; k < conversions; k++) begin
             if (level_mode) offset = levels[k];
+            fall = record_mode ? falls[k] : 24500.0;
             #1000  q1 = 1; q3p = 1;
-            #23500 q3p = 0;
-            #24000 lat1 = 1;
+            /* verilator lint_off ZERODLY */
+            #(fall - 1000.0) q3p = 0;
+            #(48500.0 - fall) lat1 = 1;
+            /* verilator lint_on ZERODLY */
             #500   q1 = 0; lat2 = 0;
-            #2000  q2 = 1; vstart1 = residue2;
+            #2000  if (record_mode) begin
+                       model.d1 = decisions[k];
+                       model.vout = starts[k];
+                   end
+                   q2 = 1; vstart1 = model.vout;
             #48000 q2 = 0; lat1 = 0;
             #500   lat2 = 1;
             if (level_mode) $fdisplay(out, "%0d %.9e %0d %.9e %.9e", k, levels[k], decision(d1h, d1l), residue1, vstart1);
+            if (record_mode) $fdisplay(out, "%0d %.6f %0d %.9e %.9e", k, falls[k], model.d1, residue1, vstart1);
             #500;
         end
         $fclose(out);
-        if (!level_mode) $fatal(1, "sndr_tb: %0d of %0d samples recorded", recorded, samples);
+        if (!level_mode && !record_mode) $fatal(1, "sndr_tb: %0d of %0d samples recorded", recorded, samples);
         $finish;
     end
 
@@ -116,7 +155,7 @@ module sndr_tb;
     always @(negedge q2) d1_stage2 = decision(d1h, d1l);
 
     always @(valid) begin
-        if (!level_mode && sample >= WARM_UP) begin
+        if (!level_mode && !record_mode && sample >= WARM_UP) begin
             $fdisplay(out, "%0d %0d %0d %0d %.9e", sample - WARM_UP, code, d1_stage2, decision(d2h, d2l), residue2);
             recorded++;
             if (recorded == samples) begin
