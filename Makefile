@@ -11,7 +11,7 @@ CORNERS  := tt,ss_cold,ff_hot
 CROSSINGS := ss_hot_1v71,ss_cold_1v89,ff_hot_1v71,ff_cold_1v89,sf_typ,fs_typ,ss_cold_rc_low,ff_hot_rc_high
 
 .PHONY: all deps typ corners crossings mismatch sweep-bottom-plate threshold-network test unit netlist check-netlist signoff plots clean \
-        model sndr logic flow datasheet path-frequency
+        model model-converge sndr logic flow datasheet path-frequency
 
 all: test
 
@@ -101,6 +101,12 @@ mismatch: deps $(GDS)
 model: deps $(GDS)
 	signoff sim $(CONFIG) model --corner $(CORNERS) --out build/model
 	$(PYTHON) -m arete.datasheet model build/model --out doc
+
+# The model bench with its sampling run repeated at half the refined step and
+# a tenth of reltol, which prints how far every sampled value and every fitted
+# term moves. CI runs the first setting only.
+model-converge: deps $(GDS)
+	MODEL_CONVERGE=1 signoff sim $(CONFIG) model --corner $(CORNERS) --out build/model-converge
 
 SNDR_PARAMS ?= tests/cases/model_realistic.txt
 SNDR_DIR    ?= build/sndr

@@ -10,7 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH_TARGETS = ("typ", "corners", "crossings", "mismatch", "threshold-network", "model",
-                 "path-frequency", "plots", "signoff")
+                 "model-converge", "path-frequency", "plots", "signoff")
 
 
 @pytest.fixture(scope="module")

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from arete import model_fit, spectrum
+from arete import model_bench, model_fit, spectrum
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -169,14 +169,21 @@ def run_sine(command, params, record):
     return spectrum.measure(spectrum.read_codes(record), 307, 1024)
 
 
-def test_model_sndr(tmp_path):
+@pytest.fixture(scope="module")
+def model_binary(tmp_path_factory):
+    """One Verilator build of the model and its testbench."""
     assert shutil.which("verilator"), "verilator is not installed"
-    assert shutil.which("iverilog"), "iverilog is not installed"
+    folder = tmp_path_factory.mktemp("verilator")
     subprocess.run(["verilator", "--binary", "--timing", "-O1", "--build-jobs", "1",
-                    "--top-module", "sndr_tb", "-Mdir", str(tmp_path / "obj"), "-o", "sndr_tb",
+                    "--top-module", "sndr_tb", "-Mdir", str(folder / "obj"), "-o", "sndr_tb",
                     "-MAKEFLAGS", "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0", *map(str, MODEL)],
                    check=True, capture_output=True, text=True, timeout=300)
-    model = [str(tmp_path / "obj" / "sndr_tb")]
+    return folder / "obj" / "sndr_tb"
+
+
+def test_model_sndr(model_binary, tmp_path):
+    assert shutil.which("iverilog"), "iverilog is not installed"
+    model = [str(model_binary)]
 
     ideal_db, _, _ = run_sine(model, CASES / "model_ideal.txt", tmp_path / "ideal.txt")
     assert ideal_db > 59
@@ -201,3 +208,49 @@ def test_model_sndr(tmp_path):
     verilator_codes = np.loadtxt(tmp_path / "ideal.txt")[:, :4]
     icarus_codes = np.loadtxt(tmp_path / "icarus.txt")[:, :4]
     assert np.array_equal(verilator_codes, icarus_codes)
+
+
+# ------------------------------------------------------------------------------
+# Model against a transistor record
+# ------------------------------------------------------------------------------
+
+def read_record_case(path):
+    table = np.loadtxt(path, ndmin=2)
+    return {"offset": table[:, 0] * 1e-12, "d1": table[:, 1].astype(int), "res1": table[:, 2],
+            "start1": table[:, 3]}
+
+
+def record_figures(binary, folder, params, record):
+    folder.mkdir()
+    return model_bench.record_agreement(record["res1"], model_bench.model_record(binary, folder, params, record))
+
+
+def test_record_agreement_catches_a_tenfold_third_order_term(model_binary, tmp_path):
+    record = read_record_case(CASES / "model_record_tt.txt")
+    params = model_fit.read_params(CASES / "model_params_tt.txt")
+    agreement, third = record_figures(model_binary, tmp_path / "fitted", params, record)
+    assert agreement < 1e-3 and third < 0.25e-3
+
+    tenfold = dict(params, s1_tau2=10 * params["s1_tau2"])
+    agreement, third = record_figures(model_binary, tmp_path / "tenfold", tenfold, record)
+    assert agreement > 1e-3
+    assert third > 0.25e-3
+
+
+def test_model_takes_the_transistors_d1(model_binary, tmp_path):
+    record = read_record_case(CASES / "model_record_tt.txt")
+    # a wide swing, so that no flipped residue clips
+    params = dict(model_fit.read_params(CASES / "model_params_tt.txt"), swing=3.0)
+    flipped = dict(record, d1=-record["d1"])
+    (tmp_path / "model").mkdir()
+    model = model_bench.model_record(model_binary, tmp_path / "model", params, flipped)
+    steps = model - model_bench.model_record(model_binary, tmp_path / "model", params, record)
+    assert np.allclose(steps, 2 * params["s1_dac"] * params["vref"] * record["d1"], atol=2e-3)
+
+
+def test_garbled_record_fails(model_binary, tmp_path):
+    record = read_record_case(CASES / "model_record_tt.txt")
+    params = model_fit.read_params(CASES / "model_params_tt.txt")
+    late = dict(record, offset=record["offset"] + 30e-9)
+    with pytest.raises(model_bench.BenchError, match="out of range"):
+        model_bench.model_record(model_binary, tmp_path, params, late)
