@@ -32,7 +32,9 @@ signoff/frontend.toml and of signoff/sampler.toml on a clean clone of commit
 bench runs its extracted netlist with the other blocks' schematics, so
 "extracted" below means the extracted sampler in that circuit. The model rows
 come from the real-number model, fitted at each corner to the model bench's
-own runs of the extracted sampler. Limits are the specification's.
+own runs of the extracted sampler, and are taken from runs of the model bench
+alone (`signoff sim ... model`) at each corner after its whole-circuit record
+was added, not yet from a whole signoff run. Limits are the specification's.
 
 | row | limit | figure | corner | from | run |
 |---|---|---|---|---|---|
@@ -41,15 +43,15 @@ own runs of the extracted sampler. Limits are the specification's.
 | phase_margin | at least 60 deg | 68.2 deg (tt 68.4, ss_cold 71.1) | ff_hot | extracted | stability bench |
 | comparator_threshold | at most 80 mV | 39.8 mV (tt 30.5, ss_cold 21.1), 20 samples | ff_hot | schematic (stand-in networks) | threshold bench |
 | supply_current | at most 2.8 mA | 1.73 mA | tt | extracted | typ bench |
-| sndr | at least 55 dB | 58.67 dB (tt 58.94, ss_cold 58.98) | ff_hot | model | model bench |
-| model_agreement | at most 1 mV | 0.118 mV (tt 0.054, ff_hot 0.091) | ss_cold | model against extracted | model bench |
+| sndr | at least 55 dB | 58.42 dB (tt 59.38, ss_cold 59.93) | ff_hot | model | model bench |
+| model_agreement | at most 1 mV | 1.035 mV, missed (tt 0.696, ff_hot 0.420) | ss_cold | model against extracted, DC levels and 43.75 MHz record | model bench |
 | function_typical | at most 1 LSB | 0.31 LSB | tt | extracted | typ bench |
 | function_corners | at most 1 LSB | 0.40 LSB (tt 0.28, ff_hot 0.40) | ss_cold | extracted | corners bench |
 | startup | at most 2 us | 0.55 us (tt 0.38, ff_hot 0.30) | ss_cold | schematic | startup bench |
 | logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown outputs | | logic (kit Verilog models, typical SDF) | logic bench |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0 ns, at least 0 ns | 0, 0.88 ns, 0.26 ns | | logic (routed) | flow bench |
 | path_difference_stretch (stretch) | at most 4 mV | 1.39 mV | ff_hot | extracted | sampling bench |
-| sfdr (stretch) | at least 70 dB | 65.15 dB, missed (tt 72.40, ff_hot 76.38) | ss_cold | model | model bench |
+| sfdr (stretch) | at least 70 dB | 74.39 dB (tt 77.91, ff_hot 77.31) | ss_cold | model | model bench |
 
 The drawn sampler (signoff/sampler.toml) has zero DRC errors in Magic and
 KLayout and matches its schematic in LVS, and both of its planted faults (an
@@ -61,9 +63,12 @@ The project's own rows hold at every corner: the worst device voltage is
 1.97 V at ff_hot against the design rule of 1.98 V (corners bench), the
 smallest gap between phase edges is 0.26 ns (0.22 ns over the crossings), and
 the front end comes up right with RESETB tied high and after a reset pulse
-(power-up bench, ss_cold). The stretch SFDR is missed at ss_cold, where the
-fitted third-order tracking term of the MDAC1 path is largest; stretch rows
-gate nothing. Every part not built or not met stands in
+(power-up bench, ss_cold). The model is now compared with a 43.75 MHz record
+of the whole front end as well as at DC levels, and a row of the project's own
+(model_third_harmonic) holds the third harmonic of their residue difference to
+0.25 mV: 0.091 mV at tt and 0.085 mV at ff_hot, but 0.267 mV at ss_cold, where
+model_agreement is missed too (1.035 mV). Both misses stand in signoff/pending
+with their causes as far as they are known. Every part not built or not met stands in
 [signoff/pending](signoff/pending) with its reason, among them the threshold
 search in the real networks, which runs outside CI (38.5, 35.5 and 31.5 mV at
 tt, ss_cold and ff_hot).
@@ -81,7 +86,7 @@ cores, so their wall time is scaled by 2/3.
 | bench | what it measures | runs | minutes |
 |---|---|---|---|
 | threshold | comparator thresholds, stand-in networks, 7-step bisection | 60 | 39.8 |
-| model | model fit at each corner (residue levels, sampling, .noise), Verilator record; and its planted fault | 3 + 3 | 13.6 + 13.0 |
+| model | model fit at each corner (residue levels, sampling, .noise), Verilator record; and its planted fault (figures from before the whole-circuit record; a run now costs 10.8 to 12.4 CPU minutes, measured with three benches running at once) | 3 + 3 | 13.6 + 13.0 |
 | residue | stage-1 residue at 13 levels, whole front end | 3 | 18.9 |
 | sampling (sampler.toml) | path difference on the drawn cell, and its 2 planted faults | 3 + 6 | 4.9 + 15.2 |
 | corners | whole front end, 8 conversions at 43.75 MHz | 3 | 8.2 |
@@ -127,6 +132,7 @@ requirements.txt where they are missing.
 |---|---|
 | `make corners` | the whole front end and the block benches at every locked corner, thresholds over 20 samples |
 | `make model` | the model fit at every corner; writes doc/model_parameters.rst and the spectrum of the lowest-SNDR corner |
+| `make model-converge` | the model bench at every corner with its sampling run repeated at half the refined step and a tenth of reltol |
 | `make sndr` | the model's coherent 43 MHz FFT alone on a parameter file (`SNDR_PARAMS=...`), with its spectrum plot |
 | `make logic`, `make flow` | the logic testbench and reset test, and the stock OpenROAD flow of the logic |
 | `make datasheet` | doc/datasheet.rst from doc/datasheet_template.rst and the last whole signoff run of each configuration |
