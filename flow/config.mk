@@ -40,8 +40,9 @@ export DONT_BUFFER_PORTS = 1
 export NUM_CORES           = 1
 export SKIP_REPORT_METRICS = 1
 
-# Every register is mapped to the divider's flip-flop type, because each
-# further flip-flop type adds about 20 s of pin access.
+# Every synthesised register is mapped to one flip-flop type, because each
+# further type adds about 20 s of pin access. The control's own flip-flops
+# are kit cells as written.
 export DONT_USE_CELLS += sky130_fd_sc_hd__dfbb* sky130_fd_sc_hd__dfrbp_2 sky130_fd_sc_hd__dfrt* \
                          sky130_fd_sc_hd__dfsb* sky130_fd_sc_hd__dfst* sky130_fd_sc_hd__dfx* \
                          sky130_fd_sc_hd__edf*
