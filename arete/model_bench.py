@@ -27,13 +27,14 @@ MODEL_SOURCES = ("model/frontend_model.sv", "model/sndr_tb.sv")
 # Runs and their timing
 # ------------------------------------------------------------------------------
 
-# Residue run: two warm-up conversions, then levels whose residues are fitted
-# (FIT) or only compared with the model (CHECK). The check levels reach both
-# ends of the residue range, where the fit would have to extrapolate.
-LEVELS = (0.0, -0.8, 0.70, -0.55, 0.78, -0.30, 0.30, -0.78, 0.05, -0.10)
-FIT = (2, 3, 6, 9)
-CHECK = (4, 5, 7, 8)
-STAGE2 = (2, 3, 4, 5, 6, 7, 8)
+# Residue run: one conversion that sets a full-scale output, then levels whose
+# residues are fitted (FIT) or only compared with the model (CHECK). The check
+# levels reach both ends of the residue range, where the fit would have to
+# extrapolate.
+LEVELS = (-0.8, 0.70, -0.55, 0.78, -0.30, 0.30, -0.78, 0.05, -0.10)
+FIT = (1, 2, 5, 8)
+CHECK = (3, 4, 6, 7)
+STAGE2 = (1, 2, 3, 4, 5, 6, 7)
 FIRST_CONVERSION = 110e-9
 PERIOD = 100e-9
 # Residues are read 1 ns before their amplify phase ends, ahead of the
@@ -52,8 +53,8 @@ SAMPLING_CONVERSIONS = 1 + SINE_SAMPLES + len(CALIBRATION)
 SAMPLING_CK_FALL = 24.8e-9
 
 # Record run: the whole front end on 35 cycles in 8 conversions, after two
-# warm-up conversions whose residues still carry the reset (0.6 to 0.9 mV
-# off at tt and ss_cold). The phase puts the recorded samples where the
+# warm-up conversions whose residues still carry the reset (0.31 and 0.14 mV
+# off the model's at ss_cold, where the record's third harmonic then doubles). The phase puts the recorded samples where the
 # corners bench takes its own. The bins of an 8-point record are DC 0,
 # third harmonic 1, second 2, fundamental 3 (the fifth harmonic also folds
 # onto bin 1).

@@ -114,7 +114,7 @@ def main(argv=None):
         if not (args.typ and args.residue):
             return 0
         d1, d2, residue2, _ = reconstruct.read_record(args.typ, 110e-9, 24, 1.8)
-        levels_d1, output, _, _ = residue.read_levels(args.residue, 410e-9, 1.8)
+        levels_d1, output, _, _ = residue.read_levels(args.residue, 210e-9, 1.8)
     except (OSError, ValueError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -20,9 +20,9 @@ EDGE = 1e-9
 
 
 def input_sequence(levels=LEVELS):
-    """Differential input of every conversion: two warm-up conversions, then
-    each level after a full-scale conversion of the opposite sign."""
-    sequence = [0.0, -FULL_SCALE_STEP]
+    """Differential input of every conversion from the first after the
+    release: each level after a full-scale conversion of the opposite sign."""
+    sequence = []
     for level in levels:
         sequence += [-FULL_SCALE_STEP if level >= 0 else FULL_SCALE_STEP, float(level)]
     return sequence
@@ -84,7 +84,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--write-input", action="store_true", help="print the bench's input sources")
     parser.add_argument("table", nargs="?", help="wrdata file of d1h d1l resp resn and the next-stage top plates")
-    parser.add_argument("--start", type=float, default=410e-9, help="CK rise of the first level's conversion (s)")
+    parser.add_argument("--start", type=float, default=210e-9, help="CK rise of the first level's conversion (s)")
     parser.add_argument("--stride", type=int, default=2, help="conversions from one level to the next")
     parser.add_argument("--period", type=float, default=100e-9)
     parser.add_argument("--vdd", type=float, default=None, help="default: $SIGNOFF_VDD")

@@ -11,7 +11,7 @@ residue: stage-1 residue at 13 DC levels, each after a full-scale step of opposi
 .include frontend_rig.inc
 
 .option reltol=1e-3 method=gear klu
-.tran 0.5n 2915n
+.tran 0.5n 2715n
 
 .control
 set num_threads=1

@@ -6,7 +6,7 @@
 .include ../frontend_rig.inc
 
 .option reltol=1e-3 method=gear klu
-.tran 0.5n 1112n
+.tran 0.5n 1012n
 
 .control
 set num_threads=1
