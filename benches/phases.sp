@@ -30,7 +30,6 @@ cqz   qz   0 30f
 clat1 lat1 0 40f
 clat2 lat2 0 40f
 
-
 .tran 0.1n 320n
 
 .control
@@ -52,6 +51,9 @@ meas tran lat2_rise when v(lat2)=$&half rise=1 td=209n
 meas tran qz_rise when v(qz)=$&half rise=1 td=209n
 meas tran qz_fall when v(qz)=$&half fall=1 td=209n
 meas tran lat2_gap_max max v(lat2) from=255n to=268n
+meas tran q2f_fall when v(q2f)=$&half fall=1 td=209n
+meas tran q1_back_rise when v(xlogic.q1_back)=$&half rise=1 td=209n
+meas tran ck_late_n_fall when v(xlogic.ck_late_n)=$&half fall=1 td=209n
 let no_overlap_ns    = (q1_rise - q2_fall) * 1e9
 let no_overlap_2_ns  = (q2_rise - q1_fall) * 1e9
 let q3_after_q3p_ns  = (q3_fall - q3p_fall) * 1e9
@@ -62,6 +64,8 @@ let q2_after_q2p_ns  = (q2_fall - q2p_fall) * 1e9
 let lat2_after_q2p_ns = (lat2_rise - q2p_fall) * 1e9
 let qz_before_q1_ns  = (q1_rise - qz_fall) * 1e9
 let qz_after_q2_ns   = (qz_rise - q2_fall) * 1e9
+let q2f_before_q1_ns = (q1_rise - q2f_fall) * 1e9
+let q4_gate_gap_ns   = (q1_back_rise - ck_late_n_fall) * 1e9
 echo "no_overlap_ns = $&no_overlap_ns"
 echo "no_overlap_2_ns = $&no_overlap_2_ns"
 echo "q3_after_q3p_ns = $&q3_after_q3p_ns"
@@ -72,10 +76,31 @@ echo "q2_after_q2p_ns = $&q2_after_q2p_ns"
 echo "lat2_after_q2p_ns = $&lat2_after_q2p_ns"
 echo "qz_before_q1_ns = $&qz_before_q1_ns"
 echo "qz_after_q2_ns = $&qz_after_q2_ns"
+echo "q2f_before_q1_ns = $&q2f_before_q1_ns"
+echo "q4_gate_gap_ns = $&q4_gate_gap_ns"
+
+* Stage 1 samples before it first amplifies: after the release at 50 ns the
+* first Q3 falls before the first Q2 rises. The first Q1 must also start one
+* non-overlap gap after the CK rise at 110 ns, as in run, and keep the gaps
+* of Q2F and of the Q4 gate.
+meas tran q3_first_fall when v(q3)=$&half fall=1 td=50n
+meas tran q2_first_rise when v(q2)=$&half rise=1 td=50n
+meas tran q1_first_rise when v(q1)=$&half rise=1 td=50n
+meas tran q2f_first_fall when v(q2f)=$&half fall=1 td=50n
+meas tran q1_back_first_rise when v(xlogic.q1_back)=$&half rise=1 td=50n
+meas tran ck_late_n_first_fall when v(xlogic.ck_late_n)=$&half fall=1 td=105n
+let first_q2_after_q3_ns = (q2_first_rise - q3_first_fall) * 1e9
+let first_q1_after_ck_ns = (q1_first_rise - 110e-9) * 1e9
+let first_q2f_before_q1_ns = (q1_first_rise - q2f_first_fall) * 1e9
+let first_q4_gate_gap_ns = (q1_back_first_rise - ck_late_n_first_fall) * 1e9
+echo "first_q2_after_q3_ns = $&first_q2_after_q3_ns"
+echo "first_q1_after_ck_ns = $&first_q1_after_ck_ns"
+echo "first_q2f_before_q1_ns = $&first_q2f_before_q1_ns"
+echo "first_q4_gate_gap_ns = $&first_q4_gate_gap_ns"
 
 * smallest gap between edges that must not cross
 let min_gap_ns = no_overlap_ns
-foreach gap no_overlap_2_ns q3_after_q3p_ns q4_after_q3_ns q4_after_lat1_ns q2_after_q4_ns q2_after_q2p_ns lat2_after_q2p_ns qz_before_q1_ns qz_after_q2_ns
+foreach gap no_overlap_2_ns q3_after_q3p_ns q4_after_q3_ns q4_after_lat1_ns q2_after_q4_ns q2_after_q2p_ns lat2_after_q2p_ns qz_before_q1_ns qz_after_q2_ns q2f_before_q1_ns q4_gate_gap_ns first_q2f_before_q1_ns first_q4_gate_gap_ns
   if $gap < min_gap_ns
     let min_gap_ns = $gap
   end
@@ -85,11 +110,5 @@ echo "min_gap_ns = $&min_gap_ns"
 * LAT2 must stay low through the Q1 to Q2 change
 echo "lat2_in_q2_start_v = $&lat2_gap_max"
 
-* Stage 1 samples before it first amplifies: after the release at 50 ns the
-* first Q3 falls before the first Q2 rises.
-meas tran q3_first_fall when v(q3)=$&half fall=1 td=50n
-meas tran q2_first_rise when v(q2)=$&half rise=1 td=50n
-let first_q2_after_q3_ns = (q2_first_rise - q3_first_fall) * 1e9
-echo "first_q2_after_q3_ns = $&first_q2_after_q3_ns"
 .endc
 .end

@@ -30,7 +30,8 @@ now. "Not covered yet" names what is still missing.
      - blocks
      - RESETB forces Q3P and Q2P high (X1, X2, Y1 at VCMI), the opamp holds
        its inputs at VCMI, its outputs at VCM and the CMFB node at its
-       replica bias; benches hold reset 100 ns and drop two conversions
+       replica bias; the benches hold reset 110 ns (RESETB low for 50 ns,
+       then two CK rises through the synchroniser)
      - stability bench holds floating nodes through 1 Gohm at their
        transient values and prints no margin beyond 5 mV; corners bench
        prints cm_error_mv, the output common mode of its first recorded
@@ -43,8 +44,9 @@ now. "Not covered yet" names what is still missing.
        amplitude within 2%; the sampling bench prints a path difference only
        when both paths follow the source within 1%
      - pytest: constant, halved and inverted records fail. The boost
-       capacitor fault was a schematic patch and no longer reaches the drawn
-       sampler; it is listed in signoff/pending until it is drawn too
+       capacitor left off its B net in the schematic and the layout alike
+       (tests/faults/boost_cap_open.patch, LVS still matches) gives no path
+       difference at any corner, a planted fault of signoff/sampler.toml
    * - R3
      - without stage 2 and the next-stage load the opamp is never stepped as
        in use

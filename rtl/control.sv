@@ -28,9 +28,10 @@ module control (
     // ---------------------------------------------------------------------
 
     // RESETB is asserted at once and released on a CK rise through two
-    // flip-flops. The divider is held in its Q1 state, and Q1 is gated by RST,
-    // so the first phase after the release is Q1 with Q3: stage 1 samples
-    // before it ever amplifies.
+    // flip-flops. The divider is held in its Q1 state, and RST holds the Q2
+    // feedback line high, so the first phase after the release is Q1 with Q3,
+    // one non-overlap gap after the release as after every Q2: stage 1
+    // samples before it ever amplifies.
     sky130_fd_sc_hd__buf_1   u_rstn     (.A(RESETB), .X(rst_n));
     sky130_fd_sc_hd__dfrtp_1 u_sync0    (.CLK(CK), .D(RESETB), .RESET_B(rst_n), .Q(sync));
     sky130_fd_sc_hd__dfrtp_1 u_sync1    (.CLK(CK), .D(sync), .RESET_B(rst_n), .Q(run));
@@ -49,7 +50,7 @@ module control (
 
     // Each phase starts only after the other's fall has crossed three delay
     // buffers, which sets t_no at 1 to 3 ns over corners.
-    sky130_fd_sc_hd__nor3_1  u_q1_raw   (.A(divide_n), .B(q2_back), .C(RST), .Y(q1_raw));
+    sky130_fd_sc_hd__nor2_1  u_q1_raw   (.A(divide_n), .B(q2_back), .Y(q1_raw));
     sky130_fd_sc_hd__nor3_1  u_q2_raw   (.A(divide), .B(q1_back), .C(RST), .Y(q2_raw));
 
     // Q1P and Q2P fall one delay buffer ahead of Q1 and Q2
@@ -64,7 +65,7 @@ module control (
     // One more gate on the Q1 side: the Q1 gating by RST made Q1 fall 50 ps
     // sooner, and Q2 must not rise within 0.2 ns of the Q4 fall.
     sky130_fd_sc_hd__buf_1   u_q1_back3 (.A(chain_q1[2]), .X(q1_back));
-    sky130_fd_sc_hd__clkdlybuf4s50_1 u_q2_back0 (.A(q2_int), .X(chain_q2[0]));
+    sky130_fd_sc_hd__clkdlybuf4s50_1 u_q2_back0 (.A(q2f_int), .X(chain_q2[0]));
     sky130_fd_sc_hd__clkdlybuf4s50_1 u_q2_back1 (.A(chain_q2[0]), .X(chain_q2[1]));
     sky130_fd_sc_hd__clkdlybuf4s50_1 u_q2_back2 (.A(chain_q2[1]), .X(q2_back));
 
@@ -72,6 +73,7 @@ module control (
 
     // Q2F closes the MDAC1 Cf output switches in Q2 and in reset, so the Cf
     // plates sit on the output held at VCM and never float into the first Q3.
+    // It also starts the Q2 feedback line.
     sky130_fd_sc_hd__or2_1   u_q2f_int  (.A(q2_int), .B(RST), .X(q2f_int));
 
     // QZ clears the opamp inputs inside each non-overlap gap. It spans the
