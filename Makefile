@@ -10,8 +10,8 @@ KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 CORNERS  := tt,ss_cold,ff_hot
 CROSSINGS := ss_hot_1v71,ss_cold_1v89,ff_hot_1v71,ff_cold_1v89,sf_typ,fs_typ,ss_cold_rc_low,ff_hot_rc_high
 
-.PHONY: all deps typ corners crossings mismatch sweep-bottom-plate threshold-network test unit netlist check-netlist signoff plots clean \
-        model sndr logic flow datasheet path-frequency
+.PHONY: all deps typ corners crossings mismatch sweep-bottom-plate threshold-network phase-edges test unit netlist check-netlist \
+        signoff plots clean model sndr logic flow datasheet path-frequency
 
 all: test
 
@@ -79,6 +79,15 @@ sweep-bottom-plate: deps
 	done; \
 	$(PYTHON) -m arete.tables build/sweep/values.csv --source "make sweep-bottom-plate" \
 	    --title "Path skew against the Y1 bottom-plate width (um), schematic sampler" > doc/sweep_bottom_plate.rst
+
+# The threshold bench drives the phase generator's output cells with the
+# generator's own edges at each corner, from this table.
+EDGE_CORNERS := $(CORNERS),$(CROSSINGS)
+
+phase-edges: deps $(GDS)
+	signoff sim benches/edges.toml phase_edges --corner $(EDGE_CORNERS) --out build/phase_edges
+	$(PYTHON) -m arete.phase_table collect build/phase_edges --corners $(EDGE_CORNERS) \
+	    --source "signoff sim benches/edges.toml phase_edges (make phase-edges)" --out benches/phase_edges.csv
 
 threshold-network: deps $(GDS)
 	signoff sim benches/network.toml threshold_network --corner $(CORNERS) --samples 20 \
