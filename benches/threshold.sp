@@ -1,632 +1,356 @@
-threshold: comparator thresholds by bisection
+threshold: comparator thresholds searched in the design's own cells
 * ------------------------------------------------------------------------------
-* threshold.sp    Comparator thresholds in their sub-ADC networks
+* threshold.sp    Comparator thresholds by successive approximation
 * ------------------------------------------------------------------------------
+* Run by arete/threshold_bench.py, which writes phases.inc, the driver inputs
+* of this corner from benches/phase_edges.csv.
 
 * ------------------------------------------------------------------------------
 * Conditions
 * ------------------------------------------------------------------------------
 
-.option reltol=1e-4
+* Trapezoidal steps, device bypass and a 5 ns step limit in the quiet parts of
+* each conversion take a third off the CPU time of gear with a 1 ns limit. The
+* thresholds agree with a run at reltol 1e-4, gear and a 0.2 ns limit.
+.option reltol=1e-3 method=trap bypass=1 klu
 
-.param vcm=0.9 vcmi=0.6 vrefp=1.3 vrefn=0.5
+.include ../spice/stage1.spice
 
 * ------------------------------------------------------------------------------
 * Supplies and references
 * ------------------------------------------------------------------------------
 
-vdda  vdda  0 {vdd}
-vddd  vddd  0 {vdd}
-vbias vbias 0 {vdd}
-vcm   vcm   0 {vcm}
-vcmi  vcmi  0 {vcmi}
-vrefp vrefp 0 {vrefp}
-vrefn vrefn 0 {vrefn}
+vdda  vdda   0 {vdd}
+vddd  vddd   0 {vdd}
+vrefp refp_s 0 1.3
+vrefn refn_s 0 0.5
+vcm   vcm_s  0 0.9
+rrefp refp_s vrefp  50
+rrefn refn_s vrefn  50
+rcm   vcm_s  vcm    50
 
-ib1h vbias ib1h 10u
-ib1l vbias ib1l 10u
-ib2h vbias ib2h 10u
-ib2l vbias ib2l 10u
+.nodeset v(xbias.vbn)=0.75
+
+* ------------------------------------------------------------------------------
+* Front end without its opamp and phase generator
+* ------------------------------------------------------------------------------
+
+* The bench drives RESP/RESN, the stage-2 input, through 300 ohm in place of
+* the opamp, so that both sub-ADCs are searched in the same conversions.
+* The blocks come in the order of benches/threshold_network.sp and ahead of
+* every kit cell, so that a mismatch seed gives both decks the same draws.
+xbias    vcm vcmi ib_opamp ib_c1h ib_c1l ib_c2h ib_c2l vdda 0 bias
+
+xstage1  inp inn resp resn opip opin vcm vcmi vrefp vrefn y1hp y1hn y1lp y1ln
++ q2 q2b q2f q2fb q3 q3b q3p q4 q4b e1p e1pb e1z e1zb e1m e1mb vdda 0 stage1
+
+xmdac    resp resn opip opin vcm vcmi vrefp vrefn y2hp y2hn y2lp y2ln
++ q1 q1b q1p q2 q2b q2p qz e2p e2pb e2z e2zb e2m e2mb vdda 0 mdac
+
+* sub-ADC1 preamp inputs crossed, as in the top level
+xc1h     y1hn y1hp lat1 d1h d1hb ib_c1h vdda 0 comparator
+xc1l     y1ln y1lp lat1 d1l d1lb ib_c1l vdda 0 comparator
+xc2h     y2hp y2hn lat2 d2h d2hb ib_c2h vdda 0 comparator
+xc2l     y2lp y2ln lat2 d2l d2lb ib_c2l vdda 0 comparator
+
+* reference decoupling of the top level
+xcrp     vrefp 0 sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xcrn     vrefn 0 sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xccm     vcm   0 sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xcvd     vdda  0 sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * ------------------------------------------------------------------------------
 * Phase drivers
 * ------------------------------------------------------------------------------
 
-* Each phase and its complement come from their own source and buf_4, so that
-* both see the same cell delay. Edges are placed at their 50% points.
-.subckt phase OUT VDDD t_rise=1n t_fall=50n start=0 stop={vdd}
-vsrc src 0 pulse({start} {stop} {t_rise-0.05n} 0.1n 0.1n {t_fall-t_rise-0.1n} 100n)
-xbuf src 0 0 VDDD VDDD OUT sky130_fd_sc_hd__buf_4
-.ends phase
+* The phase generator's own output cells, each driven by 100 ps edges placed
+* so that, into the phases bench's load, it switches when the generator's cell
+* does at this corner (phases.inc). Each phase then leaves its own cell into
+* the real load.
+.include phases.inc
 
-xq1   q1   vddd phase t_rise=1n    t_fall=50n
-xq1b  q1b  vddd phase t_rise=1n    t_fall=50n   start={vdd} stop=0
-xq1p  q1p  vddd phase t_rise=1n    t_fall=49.5n
-xq2   q2   vddd phase t_rise=51n   t_fall=100n
-xq2b  q2b  vddd phase t_rise=51n   t_fall=100n  start={vdd} stop=0
-xq3   q3   vddd phase t_rise=1n    t_fall=25.3n
-xq3b  q3b  vddd phase t_rise=1n    t_fall=25.3n start={vdd} stop=0
-xq3p  q3p  vddd phase t_rise=1n    t_fall=24.8n
-xq4   q4   vddd phase t_rise=26n   t_fall=51n
-xq4b  q4b  vddd phase t_rise=26n   t_fall=51n   start={vdd} stop=0
-xlat1 lat1 vddd phase t_rise=50n   t_fall=100n
-xlat2 lat2 vddd phase t_rise=99.5n t_fall=125n
+xq1      q1_int     0 0 vddd vddd q1   sky130_fd_sc_hd__buf_4
+xq1b     q1_int     0 0 vddd vddd q1b  sky130_fd_sc_hd__inv_4
+xq1p     q1_raw     0 0 vddd vddd q1p  sky130_fd_sc_hd__buf_2
+xq2      q2_int     0 0 vddd vddd q2   sky130_fd_sc_hd__buf_4
+xq2b     q2_int     0 0 vddd vddd q2b  sky130_fd_sc_hd__inv_4
+xq2p     q2p_int    0 0 vddd vddd q2p  sky130_fd_sc_hd__buf_4
+xq2f     q2f_int    0 0 vddd vddd q2f  sky130_fd_sc_hd__buf_4
+xq2fb    q2f_int    0 0 vddd vddd q2fb sky130_fd_sc_hd__inv_4
+xq3      q3_int     0 0 vddd vddd q3   sky130_fd_sc_hd__buf_2
+xq3b     q3_int     0 0 vddd vddd q3b  sky130_fd_sc_hd__inv_2
+xq3p     q3p_int    0 0 vddd vddd q3p  sky130_fd_sc_hd__buf_8
+xq4      q4_int     0 0 vddd vddd q4   sky130_fd_sc_hd__buf_4
+xq4b     q4_int     0 0 vddd vddd q4b  sky130_fd_sc_hd__inv_4
+xqz      gap_int    0 0 vddd vddd qz   sky130_fd_sc_hd__buf_2
+xrst     run        0 0 vddd vddd rst  sky130_fd_sc_hd__inv_2
+xlat1    divide rst 0 0 vddd vddd lat1 sky130_fd_sc_hd__nor2_2
+xlat2    lat2_int chain_ck_1 divide 0 0 vddd vddd lat2 sky130_fd_sc_hd__and3_2
 
-* ------------------------------------------------------------------------------
-* Input sources
-* ------------------------------------------------------------------------------
+* stage decoders, as in rtl/control.sv
+xe1pb    q2 d1h           0 0 vddd vddd e1pb sky130_fd_sc_hd__nand2_1
+xe1mb    q2 d1lb          0 0 vddd vddd e1mb sky130_fd_sc_hd__nand2_1
+xe1zb    q2 d1l d1hb rst  0 0 vddd vddd e1zb sky130_fd_sc_hd__a31oi_1
+xe1p     e1pb             0 0 vddd vddd e1p  sky130_fd_sc_hd__inv_2
+xe1m     e1mb             0 0 vddd vddd e1m  sky130_fd_sc_hd__inv_2
+xe1z     e1zb             0 0 vddd vddd e1z  sky130_fd_sc_hd__inv_2
+xe2pb    q1 d2h           0 0 vddd vddd e2pb sky130_fd_sc_hd__nand2_1
+xe2mb    q1 d2lb          0 0 vddd vddd e2mb sky130_fd_sc_hd__nand2_1
+xe2zb    q1 d2l d2hb rst  0 0 vddd vddd e2zb sky130_fd_sc_hd__a31oi_1
+xe2p     e2pb             0 0 vddd vddd e2p  sky130_fd_sc_hd__inv_2
+xe2m     e2mb             0 0 vddd vddd e2m  sky130_fd_sc_hd__inv_2
+xe2z     e2zb             0 0 vddd vddd e2z  sky130_fd_sc_hd__inv_2
 
-* One conversion every 100 ns. Window Wk selects conversion k. Sub-ADC1 inputs
-* step at 60 ns (Q3 low), sub-ADC2 inputs at 125 ns (Q1 high, C1a on VCM).
-.subckt windows W0 W1 W2 W3 t_step=60n
-v0 W0 0 pwl(0 1 {t_step} 1 {t_step+1n} 0)
-v1 W1 0 pwl(0 0 {t_step} 0 {t_step+1n} 1 {t_step+100n} 1 {t_step+101n} 0)
-v2 W2 0 pwl(0 0 {t_step+100n} 0 {t_step+101n} 1 {t_step+200n} 1 {t_step+201n} 0)
-v3 W3 0 pwl(0 0 {t_step+200n} 0 {t_step+201n} 1)
-.ends windows
-
-* The differential level of each conversion is a DC source, changed by alter.
-.subckt source OUTP OUTN SRCP SRCN W0 W1 W2 W3 level0=0 level1=0 level2=0 level3=0
-va0 a0 0 {level0}
-va1 a1 0 {level1}
-va2 a2 0 {level2}
-va3 a3 0 {level3}
-bp SRCP 0 v = {vcm} + 0.5*(v(W0)*v(a0) + v(W1)*v(a1) + v(W2)*v(a2) + v(W3)*v(a3))
-bn SRCN 0 v = {vcm} - 0.5*(v(W0)*v(a0) + v(W1)*v(a1) + v(W2)*v(a2) + v(W3)*v(a3))
-rp SRCP OUTP 50
-rn SRCN OUTN 50
-.ends source
-
-xw1 w10 w11 w12 w13 windows t_step=60n
-xw2 w20 w21 w22 w23 windows t_step=125n
-
-xs1h in1hp in1hn src1hp src1hn w10 w11 w12 w13 source level0=0.2  level1=0.2  level2=0.2  level3=0.2
-xs1l in1lp in1ln src1lp src1ln w10 w11 w12 w13 source level0=-0.2 level1=-0.2 level2=-0.2 level3=-0.2
-xs2h in2hp in2hn src2hp src2hn w20 w21 w22 w23 source level0=0.2  level1=0.2  level2=0.2  level3=0.2
-xs2l in2lp in2ln src2lp src2ln w20 w21 w22 w23 source level0=-0.2 level1=-0.2 level2=-0.2 level3=-0.2
+* code buffers, the rest of the comparators' load
+xd1_1    d1h              0 0 vddd vddd d1_1 sky130_fd_sc_hd__buf_1
+xd1_0    d1l              0 0 vddd vddd d1_0 sky130_fd_sc_hd__buf_1
+xd2_1    d2h              0 0 vddd vddd d2_1 sky130_fd_sc_hd__buf_1
+xd2_0    d2l              0 0 vddd vddd d2_0 sky130_fd_sc_hd__buf_1
 
 * ------------------------------------------------------------------------------
-* Sub-ADC1 network, one side
+* Input levels
 * ------------------------------------------------------------------------------
 
-* The input switch stands in for the bootstrapped one. Its gate follows the
-* source voltage SRC plus 1.8 V while Q3 is high.
-.subckt side1 IN SRC Y PLATEB VCM VCMI Q3 Q3B Q3P Q4 Q4B VDDA
-bgate gate 0 v = {1/vdd}*v(Q3)*(v(SRC)+1.8)
-xsin  plate_a gate IN 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xca1  Y plate_a sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35
-xca2  Y plate_a sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35
-xca3  Y plate_a sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35
-xca4  Y plate_a sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35
-xcb   Y PLATEB sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35
-xsan  plate_a Q4  VCM 0    sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xsap  plate_a Q4B VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xsbn  PLATEB Q3  VCM 0    sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xsbp  PLATEB Q3B VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xsy   Y Q3P VCMI 0       sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-.ends side1
+* The control block sets LEVEL1 (INP - INN) and LEVEL2 (RESP - RESN) between
+* conversions. Each reaches its node through 1 ns of RC, so the steps carry no
+* discontinuity into the transient.
+vlevel1 level1_s 0 0.2
+vlevel2 level2_s 0 0.2
+rlevel1 level1_s level1 1k
+rlevel2 level2_s level2 1k
+clevel1 level1 0 1p
+clevel2 level2 0 1p
+vicm    icm 0 0.9
+
+einp  inp_s  icm level1 0  0.5
+einn  inn_s  icm level1 0 -0.5
+rinp  inp_s  inp  50
+rinn  inn_s  inn  50
+
+eresp resp_s icm level2 0  0.5
+eresn resn_s icm level2 0 -0.5
+rresp resp_s resp 300
+rresn resn_s resn 300
 
 * ------------------------------------------------------------------------------
-* Sub-ADC2 network, one side
+* Search, decision check and figures
 * ------------------------------------------------------------------------------
 
-.subckt side2 IN Y PLATEB VCM VCMI Q1 Q1B Q1P Q2 Q2B VDDA
-xca1  Y plate_a sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35
-xca2  Y plate_a sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35
-xca3  Y plate_a sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35
-xca4  Y plate_a sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35
-xcb   Y PLATEB sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35
-xsin  plate_a Q2  IN  0    sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xsip  plate_a Q2B IN  VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xsan  plate_a Q1  VCM 0    sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xsap  plate_a Q1B VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xsbn  PLATEB Q2  VCM 0    sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xsbp  PLATEB Q2B VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xsy   Y Q1P VCMI 0       sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-.ends side2
-
-* ------------------------------------------------------------------------------
-* Networks
-* ------------------------------------------------------------------------------
-
-* sub-ADC1 at +Vref/4
-xn1hp in1hp src1hp y1hp b1hp vcm vcmi q3 q3b q3p q4 q4b vdda side1
-xn1hn in1hn src1hn y1hn b1hn vcm vcmi q3 q3b q3p q4 q4b vdda side1
-xr1hp b1hp q4b vrefp vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xr1hn b1hn q4  vrefn 0    sky130_fd_pr__nfet_01v8     w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-
-* sub-ADC1 at -Vref/4
-xn1lp in1lp src1lp y1lp b1lp vcm vcmi q3 q3b q3p q4 q4b vdda side1
-xn1ln in1ln src1ln y1ln b1ln vcm vcmi q3 q3b q3p q4 q4b vdda side1
-xr1lp b1lp q4  vrefn 0    sky130_fd_pr__nfet_01v8     w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xr1ln b1ln q4b vrefp vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
-
-* sub-ADC2 at +Vref/4
-xn2hp in2hp y2hp b2hp vcm vcmi q1 q1b q1p q2 q2b vdda side2
-xn2hn in2hn y2hn b2hn vcm vcmi q1 q1b q1p q2 q2b vdda side2
-xr2hp b2hp q1b vrefp vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xr2hn b2hn q1  vrefn 0    sky130_fd_pr__nfet_01v8     w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-
-* sub-ADC2 at -Vref/4
-xn2lp in2lp y2lp b2lp vcm vcmi q1 q1b q1p q2 q2b vdda side2
-xn2ln in2ln y2ln b2ln vcm vcmi q1 q1b q1p q2 q2b vdda side2
-xr2lp b2lp q1  vrefn 0    sky130_fd_pr__nfet_01v8     w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xr2ln b2ln q1b vrefp vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
-
-* ------------------------------------------------------------------------------
-* Comparators and decoder loads
-* ------------------------------------------------------------------------------
-
-* Sub-ADC1 preamp inputs are crossed because Y moves against the input in Q4.
-xc1h y1hn y1hp lat1 d1h db1h ib1h vdda 0 comparator
-xc1l y1ln y1lp lat1 d1l db1l ib1l vdda 0 comparator
-xc2h y2hp y2hn lat2 d2h db2h ib2h vdda 0 comparator
-xc2l y2lp y2ln lat2 d2l db2l ib2l vdda 0 comparator
-
-xl1h  d1h  0 0 vddd vddd nc1 sky130_fd_sc_hd__inv_1
-xl1hb db1h 0 0 vddd vddd nc2 sky130_fd_sc_hd__inv_1
-xl1l  d1l  0 0 vddd vddd nc3 sky130_fd_sc_hd__inv_1
-xl1lb db1l 0 0 vddd vddd nc4 sky130_fd_sc_hd__inv_1
-xl2h  d2h  0 0 vddd vddd nc5 sky130_fd_sc_hd__inv_1
-xl2hb db2h 0 0 vddd vddd nc6 sky130_fd_sc_hd__inv_1
-xl2l  d2l  0 0 vddd vddd nc7 sky130_fd_sc_hd__inv_1
-xl2lb db2l 0 0 vddd vddd nc8 sky130_fd_sc_hd__inv_1
-
-* ------------------------------------------------------------------------------
-* Threshold search
-* ------------------------------------------------------------------------------
+* Conversion k starts at T(k) = 110 ns + k * 100 ns. Sub-ADC1 latches near
+* T(k) + 50 ns and sub-ADC2 at T(k + 1); each holds its decision to its next
+* latch. The transient stops at T(k) + 58 ns to read D1 of conversion k and
+* set the input of k + 1, and at T(k + 1) + 6 ns to read D2 of conversion k
+* and set the stage-2 input of k + 1.
+*
+* Each sub-ADC searches its +Vref/4 comparator on even conversions and its
+* -Vref/4 comparator on odd ones, 8 decisions each in a window of +/-128 mV
+* about the nominal threshold. The steps halve from 64 mV to 0.5 mV, so the
+* result sits mid-way in a 1 mV interval that holds the threshold.
+* Conversions 16 to 19 check each comparator's decision 50 mV below (16, 17)
+* and above (18, 19) the threshold found.
 
 .control
 set num_threads=1
+save v(d1h) v(d1hb) v(d1l) v(d1lb) v(d2h) v(d2hb) v(d2l) v(d2lb) v(vdda)
 
-* search windows, 0.3 V either side of each nominal threshold
-set lo1h = -0.1
-set hi1h = 0.5
-set dead1h = 0
-set lo1l = -0.5
-set hi1l = 0.1
-set dead1l = 0
-set lo2h = -0.1
-set hi2h = 0.5
-set dead2h = 0
-set lo2l = -0.5
-set hi2l = 0.1
-set dead2l = 0
+let nominal    = vector(4)
+let offset     = vector(4)
+let checked    = vector(4)
+let nominal[0] = 0.2
+let nominal[1] = -0.2
+let nominal[2] = 0.2
+let nominal[3] = -0.2
+let offset     = 0 * offset
+let checked    = 0 * checked
+let failed     = 0
+let half_window = 0.128
+let decisions   = 8
+let searches    = 2 * decisions
+let last        = searches + 3
 
-* bisection, one conversion of each comparator per transient; seven steps
-* leave a 4.7 mV interval, far inside the 80 mV limit
-set step = 0
-repeat 7
+* first stop: D1 of conversion 0
+let stop_time = 168e-9
+stop when time gt $&stop_time
+tran 1n 2120n 0 5n
 
-  let mid = ($lo1h + $hi1h)/2
-  set m1h = "$&mid"
-  alter v.xs1h.va0 = $m1h
-  let mid = ($lo1l + $hi1l)/2
-  set m1l = "$&mid"
-  alter v.xs1l.va0 = $m1l
-  let mid = ($lo2h + $hi2h)/2
-  set m2h = "$&mid"
-  alter v.xs2h.va0 = $m2h
-  let mid = ($lo2l + $hi2l)/2
-  set m2l = "$&mid"
-  alter v.xs2l.va0 = $m2l
-  tran 1n 106n
-  meas tran vs find v(vdda) at=1n
-  let step = $step + 1
-  set step = "$&step"
+let k = 0
+while k le last
 
-  meas tran dn find v(d1h) at=56n
-  meas tran dbn find v(db1h) at=56n
-  meas tran ypos find v(y1hn) at=49.9n
-  meas tran yneg find v(y1hp) at=49.9n
-  let yd = ypos - yneg
-  if dn > 0.8*vs & dbn < 0.2*vs
-    set hi1h = $m1h
+  * sub-ADC1, conversion k
+  let which = k % 2
+  let n = length(v(d1h))
+  let reached = time[n - 1]
+  if reached lt stop_time | reached gt stop_time + 2e-9
+    echo "conversion $&k: transient stopped at $&reached, not at the sub-ADC1 read"
+    let failed = 1
+  end
+  if which = 0
+    let d  = v(d1h)[n - 1]
+    let db = v(d1hb)[n - 1]
   else
-    if dn < 0.2*vs & dbn > 0.8*vs
-      set lo1h = $m1h
+    let d  = v(d1l)[n - 1]
+    let db = v(d1lb)[n - 1]
+  end
+  let vs = v(vdda)[n - 1]
+  if abs(d - db) lt 0.8 * vs
+    echo "conversion $&k: sub-ADC1 decision incomplete"
+    let failed = 1
+  end
+  let high = d gt db
+  if k lt searches
+    let step = half_window / 2 ^ (floor(k / 2) + 1)
+    if high
+      let offset[which] = offset[which] - step
     else
-      set dead1h = 1
+      let offset[which] = offset[which] + step
+    end
+  else
+    if k lt searches + 2
+      if high
+        echo "conversion $&k: sub-ADC1 decided high 50 mV below its threshold"
+        let failed = 1
+      end
+    else
+      if high = 0
+        echo "conversion $&k: sub-ADC1 decided low 50 mV above its threshold"
+        let failed = 1
+      end
+    end
+    let checked[which] = checked[which] + 1
+  end
+
+  * input of conversion k + 1
+  let next = k + 1
+  let which = next % 2
+  let level = nominal[which] + offset[which]
+  if next ge searches
+    if next lt searches + 2
+      let level = level - 0.05
+    else
+      let level = level + 0.05
     end
   end
-  if $step = 1
-    set xa1h = $m1h
-    set ya1h = "$&yd"
+  alter vlevel1 dc = $&level
+
+  let stop_time = 110e-9 + next * 100e-9 + 6e-9
+  delete all
+  stop when time gt $&stop_time
+  resume
+
+  * sub-ADC2, conversion k
+  let which = k % 2
+  let n = length(v(d2h))
+  let reached = time[n - 1]
+  if reached lt stop_time | reached gt stop_time + 2e-9
+    echo "conversion $&k: transient stopped at $&reached, not at the sub-ADC2 read"
+    let failed = 1
   end
-  if $step = 2
-    set xb1h = $m1h
-    set yb1h = "$&yd"
+  if which = 0
+    let d  = v(d2h)[n - 1]
+    let db = v(d2hb)[n - 1]
+  else
+    let d  = v(d2l)[n - 1]
+    let db = v(d2lb)[n - 1]
+  end
+  let vs = v(vdda)[n - 1]
+  if abs(d - db) lt 0.8 * vs
+    echo "conversion $&k: sub-ADC2 decision incomplete"
+    let failed = 1
+  end
+  let high = d gt db
+  if k lt searches
+    let step = half_window / 2 ^ (floor(k / 2) + 1)
+    if high
+      let offset[which + 2] = offset[which + 2] - step
+    else
+      let offset[which + 2] = offset[which + 2] + step
+    end
+  else
+    if k lt searches + 2
+      if high
+        echo "conversion $&k: sub-ADC2 decided high 50 mV below its threshold"
+        let failed = 1
+      end
+    else
+      if high = 0
+        echo "conversion $&k: sub-ADC2 decided low 50 mV above its threshold"
+        let failed = 1
+      end
+    end
+    let checked[which + 2] = checked[which + 2] + 1
   end
 
-  meas tran dn find v(d1l) at=56n
-  meas tran dbn find v(db1l) at=56n
-  meas tran ypos find v(y1ln) at=49.9n
-  meas tran yneg find v(y1lp) at=49.9n
-  let yd = ypos - yneg
-  if dn > 0.8*vs & dbn < 0.2*vs
-    set hi1l = $m1l
-  else
-    if dn < 0.2*vs & dbn > 0.8*vs
-      set lo1l = $m1l
+  * stage-2 input of conversion k + 1
+  let which = next % 2
+  let level = nominal[which + 2] + offset[which + 2]
+  if next ge searches
+    if next lt searches + 2
+      let level = level - 0.05
     else
-      set dead1l = 1
+      let level = level + 0.05
     end
   end
-  if $step = 1
-    set xa1l = $m1l
-    set ya1l = "$&yd"
-  end
-  if $step = 2
-    set xb1l = $m1l
-    set yb1l = "$&yd"
-  end
+  alter vlevel2 dc = $&level
 
-  meas tran dn find v(d2h) at=105.5n
-  meas tran dbn find v(db2h) at=105.5n
-  meas tran ypos find v(y2hp) at=99.4n
-  meas tran yneg find v(y2hn) at=99.4n
-  let yd = ypos - yneg
-  if dn > 0.8*vs & dbn < 0.2*vs
-    set hi2h = $m2h
-  else
-    if dn < 0.2*vs & dbn > 0.8*vs
-      set lo2h = $m2h
-    else
-      set dead2h = 1
-    end
+  let stop_time = 110e-9 + next * 100e-9 + 58e-9
+  delete all
+  if k lt last
+    stop when time gt $&stop_time
   end
-  if $step = 1
-    set xa2h = $m2h
-    set ya2h = "$&yd"
-  end
-  if $step = 2
-    set xb2h = $m2h
-    set yb2h = "$&yd"
-  end
-
-  meas tran dn find v(d2l) at=105.5n
-  meas tran dbn find v(db2l) at=105.5n
-  meas tran ypos find v(y2lp) at=99.4n
-  meas tran yneg find v(y2ln) at=99.4n
-  let yd = ypos - yneg
-  if dn > 0.8*vs & dbn < 0.2*vs
-    set hi2l = $m2l
-  else
-    if dn < 0.2*vs & dbn > 0.8*vs
-      set lo2l = $m2l
-    else
-      set dead2l = 1
-    end
-  end
-  if $step = 1
-    set xa2l = $m2l
-    set ya2l = "$&yd"
-  end
-  if $step = 2
-    set xb2l = $m2l
-    set yb2l = "$&yd"
-  end
-
-  echo "step $step: $m1h $m1l $m2h $m2l"
-  destroy all
-end
-
-* ------------------------------------------------------------------------------
-* Decision check and timing
-* ------------------------------------------------------------------------------
-
-* Conversions at threshold -50 mV, +50 mV, then -5 mV and +5 mV at Y, the last
-* two scaled by each network's own input-to-Y gain from the first two steps.
-
-let thr = ($lo1h + $hi1h)/2
-let gain = (($yb1h) - ($ya1h))/(($xb1h) - ($xa1h))
-let over = 0
-if abs(gain) > 0.1
-  let over = 0.005/abs(gain)
-else
-  set dead1h = 1
-end
-set t1h = "$&thr"
-set g1h = "$&gain"
-let v = thr - 0.05
-set v = "$&v"
-alter v.xs1h.va0 = $v
-let v = thr + 0.05
-set v = "$&v"
-alter v.xs1h.va1 = $v
-let v = thr - over
-set v = "$&v"
-alter v.xs1h.va2 = $v
-let v = thr + over
-set v = "$&v"
-alter v.xs1h.va3 = $v
-
-let thr = ($lo1l + $hi1l)/2
-let gain = (($yb1l) - ($ya1l))/(($xb1l) - ($xa1l))
-let over = 0
-if abs(gain) > 0.1
-  let over = 0.005/abs(gain)
-else
-  set dead1l = 1
-end
-set t1l = "$&thr"
-set g1l = "$&gain"
-let v = thr - 0.05
-set v = "$&v"
-alter v.xs1l.va0 = $v
-let v = thr + 0.05
-set v = "$&v"
-alter v.xs1l.va1 = $v
-let v = thr - over
-set v = "$&v"
-alter v.xs1l.va2 = $v
-let v = thr + over
-set v = "$&v"
-alter v.xs1l.va3 = $v
-
-let thr = ($lo2h + $hi2h)/2
-let gain = (($yb2h) - ($ya2h))/(($xb2h) - ($xa2h))
-let over = 0
-if abs(gain) > 0.1
-  let over = 0.005/abs(gain)
-else
-  set dead2h = 1
-end
-set t2h = "$&thr"
-set g2h = "$&gain"
-let v = thr - 0.05
-set v = "$&v"
-alter v.xs2h.va0 = $v
-let v = thr + 0.05
-set v = "$&v"
-alter v.xs2h.va1 = $v
-let v = thr - over
-set v = "$&v"
-alter v.xs2h.va2 = $v
-let v = thr + over
-set v = "$&v"
-alter v.xs2h.va3 = $v
-
-let thr = ($lo2l + $hi2l)/2
-let gain = (($yb2l) - ($ya2l))/(($xb2l) - ($xa2l))
-let over = 0
-if abs(gain) > 0.1
-  let over = 0.005/abs(gain)
-else
-  set dead2l = 1
-end
-set t2l = "$&thr"
-set g2l = "$&gain"
-let v = thr - 0.05
-set v = "$&v"
-alter v.xs2l.va0 = $v
-let v = thr + 0.05
-set v = "$&v"
-alter v.xs2l.va1 = $v
-let v = thr - over
-set v = "$&v"
-alter v.xs2l.va2 = $v
-let v = thr + over
-set v = "$&v"
-alter v.xs2l.va3 = $v
-
-tran 1n 406n
-meas tran vs find v(vdda) at=1n
-meas tran ivdda avg i(vdda) from=100n to=200n
-let vlo = 0.1*vs
-let vhi = 0.9*vs
-let vmid = 0.5*vs
-set vlo = "$&vlo"
-set vhi = "$&vhi"
-set vmid = "$&vmid"
-set failed = 0
-let worst = 0
-let tworst = 0
-
-* comparator 1h
-set ok = 1
-if $dead1h = 1
-  set ok = 0
-end
-meas tran dn find v(d1h) at=56n
-meas tran dbn find v(db1h) at=56n
-if dn > 0.2*vs | dbn < 0.8*vs
-  set ok = 0
-end
-meas tran dn find v(d1h) at=156n
-meas tran dbn find v(db1h) at=156n
-if dn < 0.8*vs | dbn > 0.2*vs
-  set ok = 0
-end
-meas tran dn find v(d1h) at=256n
-meas tran dbn find v(db1h) at=256n
-if dn > 0.2*vs | dbn < 0.8*vs
-  set ok = 0
-end
-meas tran dn find v(d1h) at=356n
-meas tran dbn find v(db1h) at=356n
-if dn < 0.8*vs | dbn > 0.2*vs
-  set ok = 0
-end
-if $ok = 1
-  meas tran tf1h trig v(lat1) val=$vmid rise=1 td=248n targ v(d1h) val=$vlo fall=1 td=248n
-  meas tran tr1h trig v(lat1) val=$vmid rise=1 td=348n targ v(d1h) val=$vhi rise=1 td=348n
-  let tmax = 1e9*tf1h
-  if tr1h > tf1h
-    let tmax = 1e9*tr1h
-  end
-  if tmax > tworst
-    let tworst = tmax
-  end
-  let thr_mv = 1000*$t1h
-  let err = abs(thr_mv - 200)
-  if err > worst
-    let worst = err
-  end
-  echo "threshold_1h_mv = $&thr_mv"
-  echo "y_gain_1h = $g1h"
-  echo "decision_1h_ns = $&tmax"
-else
-  echo "comparator 1h: no threshold, it never toggled or decided the wrong way 50 mV from its threshold"
-  set failed = 1
-end
-
-* comparator 1l
-set ok = 1
-if $dead1l = 1
-  set ok = 0
-end
-meas tran dn find v(d1l) at=56n
-meas tran dbn find v(db1l) at=56n
-if dn > 0.2*vs | dbn < 0.8*vs
-  set ok = 0
-end
-meas tran dn find v(d1l) at=156n
-meas tran dbn find v(db1l) at=156n
-if dn < 0.8*vs | dbn > 0.2*vs
-  set ok = 0
-end
-meas tran dn find v(d1l) at=256n
-meas tran dbn find v(db1l) at=256n
-if dn > 0.2*vs | dbn < 0.8*vs
-  set ok = 0
-end
-meas tran dn find v(d1l) at=356n
-meas tran dbn find v(db1l) at=356n
-if dn < 0.8*vs | dbn > 0.2*vs
-  set ok = 0
-end
-if $ok = 1
-  meas tran tf1l trig v(lat1) val=$vmid rise=1 td=248n targ v(d1l) val=$vlo fall=1 td=248n
-  meas tran tr1l trig v(lat1) val=$vmid rise=1 td=348n targ v(d1l) val=$vhi rise=1 td=348n
-  let tmax = 1e9*tf1l
-  if tr1l > tf1l
-    let tmax = 1e9*tr1l
-  end
-  if tmax > tworst
-    let tworst = tmax
-  end
-  let thr_mv = 1000*$t1l
-  let err = abs(thr_mv - -200)
-  if err > worst
-    let worst = err
-  end
-  echo "threshold_1l_mv = $&thr_mv"
-  echo "y_gain_1l = $g1l"
-  echo "decision_1l_ns = $&tmax"
-else
-  echo "comparator 1l: no threshold, it never toggled or decided the wrong way 50 mV from its threshold"
-  set failed = 1
-end
-
-* comparator 2h
-set ok = 1
-if $dead2h = 1
-  set ok = 0
-end
-meas tran dn find v(d2h) at=105.5n
-meas tran dbn find v(db2h) at=105.5n
-if dn > 0.2*vs | dbn < 0.8*vs
-  set ok = 0
-end
-meas tran dn find v(d2h) at=205.5n
-meas tran dbn find v(db2h) at=205.5n
-if dn < 0.8*vs | dbn > 0.2*vs
-  set ok = 0
-end
-meas tran dn find v(d2h) at=305.5n
-meas tran dbn find v(db2h) at=305.5n
-if dn > 0.2*vs | dbn < 0.8*vs
-  set ok = 0
-end
-meas tran dn find v(d2h) at=405.5n
-meas tran dbn find v(db2h) at=405.5n
-if dn < 0.8*vs | dbn > 0.2*vs
-  set ok = 0
-end
-if $ok = 1
-  meas tran tf2h trig v(lat2) val=$vmid rise=1 td=297.5n targ v(d2h) val=$vlo fall=1 td=297.5n
-  meas tran tr2h trig v(lat2) val=$vmid rise=1 td=397.5n targ v(d2h) val=$vhi rise=1 td=397.5n
-  let tmax = 1e9*tf2h
-  if tr2h > tf2h
-    let tmax = 1e9*tr2h
-  end
-  if tmax > tworst
-    let tworst = tmax
-  end
-  let thr_mv = 1000*$t2h
-  let err = abs(thr_mv - 200)
-  if err > worst
-    let worst = err
-  end
-  echo "threshold_2h_mv = $&thr_mv"
-  echo "y_gain_2h = $g2h"
-  echo "decision_2h_ns = $&tmax"
-else
-  echo "comparator 2h: no threshold, it never toggled or decided the wrong way 50 mV from its threshold"
-  set failed = 1
-end
-
-* comparator 2l
-set ok = 1
-if $dead2l = 1
-  set ok = 0
-end
-meas tran dn find v(d2l) at=105.5n
-meas tran dbn find v(db2l) at=105.5n
-if dn > 0.2*vs | dbn < 0.8*vs
-  set ok = 0
-end
-meas tran dn find v(d2l) at=205.5n
-meas tran dbn find v(db2l) at=205.5n
-if dn < 0.8*vs | dbn > 0.2*vs
-  set ok = 0
-end
-meas tran dn find v(d2l) at=305.5n
-meas tran dbn find v(db2l) at=305.5n
-if dn > 0.2*vs | dbn < 0.8*vs
-  set ok = 0
-end
-meas tran dn find v(d2l) at=405.5n
-meas tran dbn find v(db2l) at=405.5n
-if dn < 0.8*vs | dbn > 0.2*vs
-  set ok = 0
-end
-if $ok = 1
-  meas tran tf2l trig v(lat2) val=$vmid rise=1 td=297.5n targ v(d2l) val=$vlo fall=1 td=297.5n
-  meas tran tr2l trig v(lat2) val=$vmid rise=1 td=397.5n targ v(d2l) val=$vhi rise=1 td=397.5n
-  let tmax = 1e9*tf2l
-  if tr2l > tf2l
-    let tmax = 1e9*tr2l
-  end
-  if tmax > tworst
-    let tworst = tmax
-  end
-  let thr_mv = 1000*$t2l
-  let err = abs(thr_mv - -200)
-  if err > worst
-    let worst = err
-  end
-  echo "threshold_2l_mv = $&thr_mv"
-  echo "y_gain_2l = $g2l"
-  echo "decision_2l_ns = $&tmax"
-else
-  echo "comparator 2l: no threshold, it never toggled or decided the wrong way 50 mV from its threshold"
-  set failed = 1
+  resume
+  let k = k + 1
 end
 
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
 
-let supply_ua = -1e6*ivdda/4
-echo "supply_ua = $&supply_ua"
-if $failed = 0
-  let error_mv = worst
-  let decision_ns = tworst
-  echo "error_mv = $&error_mv"
-  echo "decision_ns = $&decision_ns"
+* A search that ended at a window edge found no threshold.
+let worst = 0
+let index = 0
+while index lt 4
+  if abs(offset[index]) gt half_window - 0.001
+    echo "search $&index ended at the window edge: no threshold"
+    let failed = 1
+  end
+  if checked[index] ne 2
+    echo "search $&index: decision check incomplete"
+    let failed = 1
+  end
+  if abs(offset[index]) gt worst
+    let worst = abs(offset[index])
+  end
+  let index = index + 1
 end
+
+if failed = 0
+  let threshold_1h_mv = 1000 * (nominal[0] + offset[0])
+  let threshold_1l_mv = 1000 * (nominal[1] + offset[1])
+  let threshold_2h_mv = 1000 * (nominal[2] + offset[2])
+  let threshold_2l_mv = 1000 * (nominal[3] + offset[3])
+  let error_1h_mv = 1000 * abs(offset[0])
+  let error_1l_mv = 1000 * abs(offset[1])
+  let error_2h_mv = 1000 * abs(offset[2])
+  let error_2l_mv = 1000 * abs(offset[3])
+  let error_mv = 1000 * worst
+  echo "threshold_1h_mv = $&threshold_1h_mv"
+  echo "threshold_1l_mv = $&threshold_1l_mv"
+  echo "threshold_2h_mv = $&threshold_2h_mv"
+  echo "threshold_2l_mv = $&threshold_2l_mv"
+  echo "error_1h_mv = $&error_1h_mv"
+  echo "error_1l_mv = $&error_1l_mv"
+  echo "error_2h_mv = $&error_2h_mv"
+  echo "error_2l_mv = $&error_2l_mv"
+  echo "error_mv = $&error_mv"
+end
+
+* cost of the run, for the log
+rusage time
+rusage tranpoints
+rusage accept
+rusage rejected
+rusage traniter
+rusage loadtime
 .endc
 
 .end
