@@ -47,10 +47,6 @@ rrst  rst_s  resetb 50
 * this bench (tt, no mismatch); the residue there followed 2 Vin within 0.2 mV.
 xbias    vcm vcmi ib_opamp ib_c1h ib_c1l ib_c2h ib_c2l vdda 0 bias
 
-xcontrol ck resetb d1h d1hb d1l d1lb d2h d2hb d2l d2lb
-+ q1 q1b q1p q2 q2b q2p q2f q2fb q3 q3b q3p q4 q4b lat1 lat2 rst rstb qz
-+ e1p e1pb e1z e1zb e1m e1mb e2p e2pb e2z e2zb e2m e2mb d1_1 d1_0 d2_1 d2_0 vddd 0 control
-
 xstage1  inp inn resp resn opip opin vcm vcmi vrefp vrefn y1hp y1hn y1lp y1ln
 + q2 q2b q2f q2fb q3 q3b q3p q4 q4b e1p e1pb e1z e1zb e1m e1mb vdda 0 stage1
 
@@ -68,6 +64,17 @@ xcrp     vrefp 0 sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xcrn     vrefn 0 sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xccm     vcm   0 sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xcvd     vdda  0 sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+
+* ------------------------------------------------------------------------------
+* Phase generator
+* ------------------------------------------------------------------------------
+
+* The generator comes after every analog block, as the drivers do in
+* benches/threshold.sp, so that a mismatch seed gives the analog blocks of
+* both decks the same draws.
+xcontrol ck resetb d1h d1hb d1l d1lb d2h d2hb d2l d2lb
++ q1 q1b q1p q2 q2b q2p q2f q2fb q3 q3b q3p q4 q4b lat1 lat2 rst rstb qz
++ e1p e1pb e1z e1zb e1m e1mb e2p e2pb e2z e2zb e2m e2mb d1_1 d1_0 d2_1 d2_0 vddd 0 control
 
 * ------------------------------------------------------------------------------
 * Input levels
