@@ -85,12 +85,12 @@ sweep-bottom-plate: deps
 EDGE_CORNERS := $(CORNERS),$(CROSSINGS)
 
 phase-edges: deps $(GDS)
-	signoff sim benches/edges.toml phase_edges --corner $(EDGE_CORNERS) --out build/phase_edges
+	signoff sim benches/edges.toml phase_edges --corner $(EDGE_CORNERS) -j 3 --out build/phase_edges
 	$(PYTHON) -m arete.phase_table collect build/phase_edges --corners $(EDGE_CORNERS) \
 	    --source "signoff sim benches/edges.toml phase_edges (make phase-edges)" --out benches/phase_edges.csv
 
 threshold-network: deps $(GDS)
-	signoff sim benches/network.toml threshold_network --corner $(CORNERS) --samples 20 \
+	signoff sim benches/network.toml threshold_network --corner $(CORNERS) --samples 20 -j 3 \
 	    --out build/network; \
 	$(PYTHON) -m arete.tables build/network/spec/values.csv --source "make threshold-network" --summary \
 	    --title "Comparator threshold error in the front end's own networks, extracted sampler" \

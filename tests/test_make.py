@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-BENCH_TARGETS = ("typ", "corners", "crossings", "mismatch", "threshold-network", "model",
+BENCH_TARGETS = ("typ", "corners", "crossings", "mismatch", "threshold-network", "phase-edges", "model",
                  "path-frequency", "plots", "signoff")
 
 
