@@ -128,7 +128,8 @@ def copy_delays(name, time, value, vdd, inverting):
     for rising, at in ((True, STEP_RISE), (False, STEP_FALL)):
         after = [edge for edge in edges if at < edge[0] < at + CAUSE_WINDOW]
         if len(after) != 1 or after[0][1] != (rising != inverting):
-            raise TableError(f"{name}: the copy gives {len(after)} edges of the wrong sense after its input edge")
+            sense = "rise" if rising else "fall"
+            raise TableError(f"{name}: not one output edge of the right sense after the input {sense}")
         delays[rising] = after[0][0] - at
     return delays
 

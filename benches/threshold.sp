@@ -9,10 +9,10 @@ threshold: comparator thresholds searched in the design's own cells
 * Conditions
 * ------------------------------------------------------------------------------
 
-* Trapezoidal steps, device bypass and a 5 ns step limit in the quiet parts of
-* each conversion take a third off the CPU time of gear with a 1 ns limit. The
-* thresholds agree with a run at reltol 1e-4, gear and a 0.2 ns limit.
-.option reltol=1e-3 method=trap bypass=1 klu
+* Device bypass takes a third off the CPU time and left every threshold in
+* place. Trapezoidal steps are not used: they moved one comparator's threshold
+* by 13 mV against gear at reltol 1e-3 and 1e-4 (ss_cold, mismatch seed 3).
+.option reltol=1e-3 method=gear bypass=1 klu
 
 .include ../spice/stage1.spice
 
@@ -171,7 +171,7 @@ let last        = searches + 3
 * first stop: D1 of conversion 0
 let stop_time = 168e-9
 stop when time gt $&stop_time
-tran 1n 2120n 0 5n
+tran 1n 2120n
 
 let k = 0
 while k le last

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from arete import phase_table
+from arete import phase_table, waves
 
 CASES = Path(__file__).parent / "cases"
 VDD = 1.8
@@ -64,8 +64,17 @@ def test_copy_delays_are_read_from_each_input_edge(inverting):
 
 def test_copy_of_the_wrong_sense_fails():
     time, value = pulse([(5.1e-9, True), (20.1e-9, False)])
-    with pytest.raises(phase_table.TableError, match="wrong sense"):
+    with pytest.raises(phase_table.TableError, match="right sense after the input rise"):
         phase_table.copy_delays("crun", time, value, VDD, inverting=True)
+
+
+def test_record_with_missing_columns_fails(tmp_path, monkeypatch):
+    for key in ("CORNER", "PROCESS", "VDD", "TEMP", "RES", "CAP"):
+        monkeypatch.setenv(f"SIGNOFF_{key}", "1.8" if key == "VDD" else "tt")
+    columns = 2 * (len(phase_table.RECORD) - 1)
+    np.savetxt(tmp_path / "edges.txt", np.ones((4, columns)))
+    with pytest.raises(waves.WaveError, match="columns"):
+        phase_table.read_record(tmp_path)
 
 
 # ------------------------------------------------------------------------------
