@@ -57,8 +57,9 @@ COLUMNS = ("corner",) + CORNER_KEYS + ("node", "start", "edges")
 PERIOD = 100e-9
 REPEAT_FROM = 210e-9
 REPEAT_TO = REPEAT_FROM + PERIOD
-# At the edges bench's step, periods repeat within 0.01 ps
-PERIOD_TOLERANCE = 2e-12
+# At the edges bench's step, the edges of one period repeat in the next within
+# 0.01 ps at most corners and within 4 ps at ff, 1.89 V, -40 C
+PERIOD_TOLERANCE = 10e-12
 EDGE = 100e-12
 
 GENERATOR = "arete/phase_table.py"
