@@ -39,7 +39,7 @@ own runs of the extracted sampler. Limits are the specification's.
 | path_difference | at most 10 mV | 1.39 mV (tt 1.26, ss_cold 1.19) | ff_hot | extracted | sampling bench, both configurations |
 | residue_error | at most 2 mV | 0.26 mV (tt 0.11, ss_cold 0.13) | ff_hot | extracted | residue bench |
 | phase_margin | at least 60 deg | 68.2 deg (tt 68.4, ss_cold 71.1) | ff_hot | extracted | stability bench |
-| comparator_threshold | at most 80 mV | 39.8 mV (tt 30.5, ss_cold 21.1), 20 samples | ff_hot | schematic (stand-in networks) | threshold bench |
+| comparator_threshold | at most 80 mV | 56.5 mV (tt 29.5, ss_cold 31.5), 20 samples | ff_hot | extracted (own cells, generator's output cells on its edges) | threshold bench, `signoff sim` of this row alone on commit 80092b2 |
 | supply_current | at most 2.8 mA | 1.73 mA | tt | extracted | typ bench |
 | sndr | at least 55 dB | 58.67 dB (tt 58.94, ss_cold 58.98) | ff_hot | model | model bench |
 | model_agreement | at most 1 mV | 0.118 mV (tt 0.054, ff_hot 0.091) | ss_cold | model against extracted | model bench |
@@ -64,9 +64,9 @@ the front end comes up right with RESETB tied high and after a reset pulse
 (power-up bench, ss_cold). The stretch SFDR is missed at ss_cold, where the
 fitted third-order tracking term of the MDAC1 path is largest; stretch rows
 gate nothing. Every part not built or not met stands in
-[signoff/pending](signoff/pending) with its reason, among them the threshold
-search in the real networks, which runs outside CI (38.5, 35.5 and 31.5 mV at
-tt, ss_cold and ff_hot).
+[signoff/pending](signoff/pending) with its reason. The same threshold search
+with the kit-cell phase generator in place of its output cells runs outside CI
+(`make threshold-network`, 28.5, 27.5 and 55.5 mV at tt, ss_cold and ff_hot).
 
 The CI run above (`.ci/run` on a clean clone with an empty HOME, held to two
 cores with `taskset -c 0,1` as on the smallest CI machine) took 76.8 minutes
@@ -80,7 +80,7 @@ cores, so their wall time is scaled by 2/3.
 
 | bench | what it measures | runs | minutes |
 |---|---|---|---|
-| threshold | comparator thresholds, stand-in networks, 7-step bisection | 60 | 39.8 |
+| threshold | comparator thresholds in the front end's own cells, 8-step search; not yet in a whole CI run (its own run, one sample at a time on 8 cores shared with other runs) | 60 | 80.0 |
 | model | model fit at each corner (residue levels, sampling, .noise), Verilator record; and its planted fault | 3 + 3 | 13.6 + 13.0 |
 | residue | stage-1 residue at 13 levels, whole front end | 3 | 18.9 |
 | sampling (sampler.toml) | path difference on the drawn cell, and its 2 planted faults | 3 + 6 | 4.9 + 15.2 |
@@ -133,7 +133,8 @@ requirements.txt where they are missing.
 | `make layout`, `make extract`, `make caps` | the sampler's GDS, its extracted netlist, and its extracted Cs/Cf |
 | `make crossings` | the block benches and the corners bench at the eight crossings of the supply, temperature and process ranges (doc/crossings.rst) |
 | `make mismatch` | path difference and capacitor ratios over 10 fixed-seed samples at tt (doc/mismatch.rst) |
-| `make threshold-network` | comparator thresholds in the real networks, 20 samples at each corner (doc/threshold_network.rst) |
+| `make threshold-network` | comparator thresholds with the kit-cell phase generator, 20 samples at each corner (doc/threshold_network.rst) |
+| `make phase-edges` | the phase generator's edges at the locked corners and the crossings, which drive the threshold bench (benches/phase_edges.csv) |
 | `make sweep-bottom-plate` | the Y1 bottom-plate width at 19.2, 24 and 28.8 um (doc/sweep_bottom_plate.rst) |
 | `make path-frequency` | the path difference at tt from 3.75 to 73.75 MHz (doc/path_frequency_tt.png) |
 | `make netlist`, `make plots`, `make layout-png` | the logic's SPICE from rtl/control.sv, and the datasheet's plots |
