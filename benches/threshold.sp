@@ -9,9 +9,10 @@ threshold: comparator thresholds searched in the design's own cells
 * Conditions
 * ------------------------------------------------------------------------------
 
-* Device bypass takes a third off the CPU time and left every threshold in
-* place. Trapezoidal steps are not used: they moved one comparator's threshold
-* by 13 mV against gear at reltol 1e-3 and 1e-4 (ss_cold, mismatch seed 3).
+* Device bypass takes 18 to 40% off the CPU time and moved no threshold by more
+* than one 1 mV step against gear without it (tt, ss_cold). Trapezoidal steps
+* are not used: they moved one comparator's threshold by 13 mV against gear at
+* reltol 1e-3 and 1e-4 (ss_cold, mismatch seed 3).
 .option reltol=1e-3 method=gear bypass=1 klu
 
 .include ../spice/stage1.spice
