@@ -41,7 +41,7 @@ was added, not yet from a whole signoff run. Limits are the specification's.
 | path_difference | at most 10 mV | 1.39 mV (tt 1.26, ss_cold 1.19) | ff_hot | extracted | sampling bench, both configurations |
 | residue_error | at most 2 mV | 0.26 mV (tt 0.11, ss_cold 0.13) | ff_hot | extracted | residue bench |
 | phase_margin | at least 60 deg | 68.2 deg (tt 68.4, ss_cold 71.1) | ff_hot | extracted | stability bench |
-| comparator_threshold | at most 80 mV | 39.8 mV (tt 30.5, ss_cold 21.1), 20 samples | ff_hot | schematic (stand-in networks) | threshold bench |
+| comparator_threshold | at most 80 mV | 56.5 mV (tt 29.5, ss_cold 31.5), 20 samples | ff_hot | extracted (own cells, generator's output cells on its edges) | threshold bench, `signoff sim` of this row alone on commit 80092b2 |
 | supply_current | at most 2.8 mA | 1.73 mA | tt | extracted | typ bench |
 | sndr | at least 55 dB | 58.42 dB (tt 59.38, ss_cold 59.93) | ff_hot | model | model bench |
 | model_agreement | at most 1 mV | 1.035 mV, missed (tt 0.696, ff_hot 0.420) | ss_cold | model against extracted, DC levels and 43.75 MHz record | model bench |
@@ -86,6 +86,8 @@ cores, so their wall time is scaled by 2/3.
 |---|---|---|---|
 | threshold | comparator thresholds, stand-in networks, 7-step bisection | 60 | 39.8 |
 | model | model fit at each corner (residue levels, sampling, .noise), Verilator record; and its planted fault (figures from before the whole-circuit record; a run now costs 10.8 to 12.4 CPU minutes, measured with three benches running at once) | 3 + 3 | 13.6 + 13.0 |
+| threshold | comparator thresholds in the front end's own cells, 8-step search; not yet in a whole CI run (its own run, one sample at a time on 8 cores shared with other runs) | 60 | 80.0 |
+| model | model fit at each corner (residue levels, sampling, .noise), Verilator record; and its planted fault | 3 + 3 | 13.6 + 13.0 |
 | residue | stage-1 residue at 13 levels, whole front end | 3 | 18.9 |
 | sampling (sampler.toml) | path difference on the drawn cell, and its 2 planted faults | 3 + 6 | 4.9 + 15.2 |
 | corners | whole front end, 8 conversions at 43.75 MHz | 3 | 8.2 |
@@ -138,8 +140,8 @@ requirements.txt where they are missing.
 | `make layout`, `make extract`, `make caps` | the sampler's GDS, its extracted netlist, and its extracted Cs/Cf |
 | `make crossings` | the block benches and the corners bench at the eight crossings of the supply, temperature and process ranges (doc/crossings.rst) |
 | `make mismatch` | path difference and capacitor ratios over 10 fixed-seed samples at tt (doc/mismatch.rst) |
-| `make threshold-network` | comparator thresholds in the real networks, 20 samples at each corner (doc/threshold_network.rst) |
-| `make powerup-slow-ramp` | the whole front end through a 100 us supply ramp with RESETB tied high at ss_cold, about 105 CPU minutes (doc/powerup_slow_ramp.rst) |
+| `make threshold-network` | comparator thresholds with the kit-cell phase generator, 20 samples at each corner (doc/threshold_network.rst) |
+| `make phase-edges` | the phase generator's edges at the locked corners and the crossings, which drive the threshold bench (benches/phase_edges.csv) |
 | `make sweep-bottom-plate` | the Y1 bottom-plate width at 19.2, 24 and 28.8 um (doc/sweep_bottom_plate.rst) |
 | `make path-frequency` | the path difference at tt from 3.75 to 73.75 MHz (doc/path_frequency_tt.png) |
 | `make netlist`, `make plots`, `make layout-png` | the logic's SPICE from rtl/control.sv, and the datasheet's plots |
