@@ -68,11 +68,13 @@ RECORD_CK_FALL = 25.05e-9
 
 # Time steps: breakpoints of a bench-only source every STEP from 0.1 ns before
 # to 1.5 ns after each sampling CK fall force fine steps there. FINE halves the
-# step and divides reltol by 10, for the convergence check.
+# step and divides reltol by 10, for the convergence check (make
+# model-converge), which must move no sampled value and no recorded residue by
+# 0.1 mV.
 REFINE_BEFORE = 0.1e-9
 REFINE_AFTER = 1.5e-9
-BASE = (10e-12, 1e-4)
-FINE = (5e-12, 1e-5)
+BASE = (10e-12, 3e-4)
+FINE = (5e-12, 3e-5)
 
 # ------------------------------------------------------------------------------
 # Model record and limits
@@ -374,14 +376,15 @@ def run_sampling(folder, vdd, setting, tag):
 # Record run
 # ------------------------------------------------------------------------------
 
-def record_lines():
+def record_lines(setting=BASE):
     """Input sources and refinement of the whole-circuit record."""
+    step, reltol = setting
     phase = math.degrees(RECORD_PHASE)
     ck_falls = [FIRST_CONVERSION + k * PERIOD + RECORD_CK_FALL
                 for k in range(RECORD_WARM_UP, RECORD_WARM_UP + RECORD_SAMPLES)]
     return [f"vinp inp_s 0 sin(0.9 {RECORD_AMPLITUDE / 2:g} {RECORD_FREQUENCY:.6g} 0 0 {phase:.4f})",
             f"vinn inn_s 0 sin(0.9 {-RECORD_AMPLITUDE / 2:g} {RECORD_FREQUENCY:.6g} 0 0 {phase:.4f})",
-            f".option reltol={BASE[1]:g}", *refine_source(ck_falls, BASE[0])], ck_falls
+            f".option reltol={reltol:g}", *refine_source(ck_falls, step)], ck_falls
 
 
 def read_record(path, vdd, ck_falls):
@@ -483,6 +486,16 @@ def model_record(binary, folder, params, record):
     return table[:, 3]
 
 
+def run_record(folder, vdd, setting, tag):
+    """One run of the whole-circuit record."""
+    lines, ck_falls = record_lines(setting)
+    deck = write_deck(folder, f"record{tag}", "model record: whole front end at 43.75 MHz", lines, bench="record")
+    (deck.parent / "record.txt").unlink(missing_ok=True)
+    run_ngspice(deck)
+    (deck.parent / "record.txt").rename(deck.parent / f"record{tag}.txt")
+    return read_record(deck.parent / f"record{tag}.txt", vdd, ck_falls)
+
+
 def record_agreement(transistor, model):
     """Largest difference (V) of the residues and the third-harmonic
     amplitude (V) of the difference."""
@@ -552,13 +565,16 @@ def fit_corner(folder, vdd, clock):
     return params, extra, record, sampling
 
 
-def convergence(folder, vdd, base):
-    """The sampling run again with half the step and a tenth of reltol: the
-    largest move of any sampled value and of any term's contribution."""
+def convergence(folder, vdd, base, record):
+    """The sampling run and the record again with half the step and a tenth of
+    reltol: the largest move of any sampled value, of any term's contribution
+    and of any recorded residue."""
     fine = run_sampling(folder, vdd, FINE, "_fine")
     extra = {f"term_{name}_fine_mv": value * 1e3 for name, value in fine["terms"].items()}
     extra["sample_move_mv"] = float(np.max(np.abs(fine["sampled"] - base["sampled"]))) * 1e3
     extra["term_move_mv"] = max(abs(fine["terms"][name] - base["terms"][name]) for name in base["terms"]) * 1e3
+    fine_record = run_record(folder, vdd, FINE, "_fine")
+    extra["record_move_mv"] = float(np.max(np.abs(fine_record["res1"] - record["res1"]))) * 1e3
     return extra
 
 
@@ -567,7 +583,7 @@ def main(argv=None):
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"), help="work folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--converge", action="store_true",
                         default=os.environ.get("MODEL_CONVERGE", "0") not in ("", "0"),
-                        help="also run the sampling run at half the step and a tenth of reltol "
+                        help="also run the sampling run and the record at half the step and a tenth of reltol "
                              "(default: $MODEL_CONVERGE)")
     args = parser.parse_args(argv)
     if not args.folder:
@@ -577,14 +593,11 @@ def main(argv=None):
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
         params, extra, levels_record, sampling = fit_corner(folder, vdd, clock)
-        if args.converge:
-            extra.update(convergence(folder, vdd, sampling))
-            clock.lap("sampling_fine")
-
-        lines, ck_falls = record_lines()
-        run_ngspice(write_deck(folder, "record", "model record: whole front end at 43.75 MHz", lines))
-        record = read_record(folder / "record.txt", vdd, ck_falls)
+        record = run_record(folder, vdd, BASE, "")
         clock.lap("record")
+        if args.converge:
+            extra.update(convergence(folder, vdd, sampling, record))
+            clock.lap("fine")
 
         params_path = folder / "params.txt"
         model_fit.write_params(params_path, params)
