@@ -107,9 +107,10 @@ bench runs the extracted sampler and the schematics of the other blocks
 ("extracted sampler" below). The model rows come from the real-number model
 fitted at that corner, and the logic and flow rows from the logic's own runs.
 The comparator figure is the worst of 20 fixed-seed mismatch samples at each
-corner, searched in the stand-in networks of the threshold bench (section 8.3
-gives the search in the real networks). A row marked pending is listed in
-section 9.
+corner, searched by the threshold bench in the front end's own cells, with the
+phase generator's output cells driven at its edges of that corner (section 8.3
+gives the search with the kit-cell phase generator). A row marked pending is
+listed in section 9.
 
 {{table:frontend}}
 
@@ -235,8 +236,8 @@ bench at each corner in {{run}}.
 
 The smallest of these gaps is a row of the project's configuration
 (phase_gaps, at least 0.2 ns). Over the crossings of the supply, temperature
-and process ranges it is 0.22 ns, at fs, 1.8 V, 27 C (phases bench, section
-8). LAT2 stays under 1 mV while CK rises at the end of Q1 (row lat2_quiet).
+and process ranges it is 0.24 ns, at fs, 1.8 V, 27 C (phases bench, section
+8.1). LAT2 stays under 1 mV while CK rises at the end of Q1 (row lat2_quiet).
 
 LAT1 rises with the CK edge that ends the Q1 half and falls with the end of
 Q2. LAT2 rises one delay buffer after the Q2P fall and falls two buffers after
@@ -284,7 +285,11 @@ folded cascode into class-A Miller output stages (0.6 pF, res_high_po nulling
 resistor), 91.5 dB of DC gain and 214 MHz loaded GBW at tt. Its
 switched-capacitor CMFB steers a fraction of the current (gm_cm 0.22 to 0.26
 gm1), and a 1/16 replica of one first-stage half sets the steering reference,
-so the output common mode stays within 5 mV of VCM at every corner. The opamp
+so the output common mode at the operating point stays within 5 mV of VCM at
+every corner (stability bench). With a full-scale input it moves with the
+signal from sample to sample and does not stay within 5 mV of VCM: section 3
+gives its error at the first recorded conversion, and no requirement bounds
+it. The opamp
 inputs are cleared to VCMI for 0.4 ns in each non-overlap gap, because charge
 left there by one stage otherwise moved the stage-2 gain by 1.5%.
 
@@ -337,30 +342,44 @@ at each stage's sample, and the sampling clock carries 1 ps rms of jitter
 (assumed, not measured).
 
 The model bench (arete/model_bench.py) fits every parameter at its corner from
-its own transistor runs: the whole front end at ten DC levels (gain, DAC step
-and offset from four of them, slew rate and time constant from the amplify
-phase with the largest step), both stage-1 paths sampling a full-scale
-43.75 MHz sine (path delays and tracking terms, read-outs calibrated at
--0.8, 0 and +0.8 V), and .noise runs of the tracking sampler and of both
-amplify configurations. ngspice has no periodic noise analysis, so the noise
-is an estimate: each sampled voltage's .noise is integrated from 10 kHz to
-100 GHz, which takes in kT/C and the whole band that the sample sees. The
+its own transistor runs: the whole front end at nine DC levels, one a
+conversion from the first after the release (gain, DAC step and offset from
+four of them, slew rate and time constant from the amplify phase with the
+largest step), both stage-1 paths sampling a full-scale 43.75 MHz sine, each
+sample against its own Q3P fall, in 10 ps steps around each sampling instant
+at reltol 3e-4 (path delays and tracking terms, read-outs calibrated at five
+DC levels from -0.8 to +0.8 V), and .noise runs of the tracking sampler and of
+both amplify configurations. ngspice has no periodic noise analysis, so the
+noise is an estimate: each sampled voltage's .noise is integrated from 10 kHz
+to 100 GHz, which takes in kT/C and the whole band that the sample sees. The
 stage-1 figure is the noise that Cs and Cf sample, and the stage-2 figure adds
 the opamp's stage-1 amplify noise that stage 2 samples and, referred back by
 its gain, the stage-2 amplify noise that the next stage samples. The
 comparator thresholds are held at +/-Vref/4, because the redundancy takes
 their errors (section 3) without any change of the result. The model then
 runs a coherent record of 1024 samples and 307 cycles (42.998 MHz) in
-Verilator. Its stage-1 residue is compared with the transistors' at the four
-levels that the fit did not use (+/-0.78, -0.30 and 0.05 V), with noise and jitter off, because the
-transient is noiseless.
+Verilator.
+
+The model's stage-1 residue is compared with the transistors' twice, with the
+model's noise and jitter off, because the transients are noiseless. The first
+comparison takes the four DC levels that the fit did not use (+/-0.78, -0.30
+and 0.05 V). The second takes every sample of a full-scale 43.75 MHz record
+of the whole front end (35 cycles in 8 conversions after two warm-up
+conversions, refined like the sampling run), where the model takes each
+sample at the transistors' own Q3P fall, with their D1, and starts each
+amplify phase where theirs started. The row model_agreement is the larger of
+the two differences, and a row of the project's own (model_third_harmonic)
+limits the third harmonic of the record's difference to 0.25 mV. In the run
+of section 3 the record gives the larger difference at every corner, and
+both rows are met (table below).
 
 The table below gives the fitted parameters of each corner, from the run of
 section 3 (``make model`` fits them anew).
 
 .. include:: model_parameters.rst
 
-SNDR and SFDR of the model at each corner are given below.
+SNDR and SFDR of the model and its agreement with the transistors at each
+corner are given below.
 
 .. list-table::
    :header-rows: 1
@@ -377,14 +396,23 @@ SNDR and SFDR of the model at each corner are given below.
      - {{model.sfdr_db@tt|.2f}}
      - {{model.sfdr_db@ss_cold|.2f}}
      - {{model.sfdr_db@ff_hot|.2f}}
-   * - stage-1 residue, model against transistors (mV)
+   * - stage-1 residue, model against transistors at the four DC levels (mV)
+     - {{model.agreement_levels_mv@tt|.3f}}
+     - {{model.agreement_levels_mv@ss_cold|.3f}}
+     - {{model.agreement_levels_mv@ff_hot|.3f}}
+   * - stage-1 residue, model against transistors over the 43.75 MHz record (mV)
+     - {{model.agreement_record_mv@tt|.3f}}
+     - {{model.agreement_record_mv@ss_cold|.3f}}
+     - {{model.agreement_record_mv@ff_hot|.3f}}
+   * - model_agreement, the larger of the two (mV, at most 1)
      - {{model.residue_agreement_mv@tt|.3f}}
      - {{model.residue_agreement_mv@ss_cold|.3f}}
      - {{model.residue_agreement_mv@ff_hot|.3f}}
+   * - model_third_harmonic, third harmonic of the record's difference (mV, at most 0.25)
+     - {{model.third_harmonic_mv@tt|.3f}}
+     - {{model.third_harmonic_mv@ss_cold|.3f}}
+     - {{model.third_harmonic_mv@ff_hot|.3f}}
 
-The stretch SFDR of 70 dB is missed at ss_cold, where the fitted third-order
-tracking term of the MDAC1 path is largest: tau2 v^2 of 11.7 ps/V^2 at the
-crest gives a third harmonic of A^3 w tau2/4, about -66 dBc at full scale.
 7 Plots
 =======
 
@@ -404,7 +432,7 @@ apart (``make path-frequency``, extracted sampler):
 .. image:: path_frequency_tt.png
 
 The worst comparator threshold error of each mismatch sample at each corner,
-from the threshold bench (stand-in networks) of the run of section 3:
+from the threshold bench (the front end's own cells) of the run of section 3:
 
 .. image:: threshold_spread.png
 
@@ -435,16 +463,17 @@ and 27 C, ss at 1.71 V and -40 C with res and cap low, and ff at 1.89 V and
 
 .. include:: crossings.rst
 
-Every specification row holds at every crossing. The design rule on device
-voltages does not: the corners bench puts 2.079 V (ss, 1.71 V, -40 C, res and
-cap low) and 2.051 V (sf, 1.8 V, 27 C) across the gate and drain of the Cf
-output switch xmcfpn, and 1.981 V across a set-reset device of a sub-ADC1
-comparator at ss, 1.89 V, -40 C. These stand open in signoff/pending. The
-whole front end at ss, 1.71 V, -40 C with res and cap low rebuilds its input to
-0.93 LSB, the smallest margin of any corner. The threshold search with no
-mismatch gave 1.17 mV at every crossing (run logs of the threshold bench; the
-row printed no value, because signoff took a figure that small for one that
-lacks its unit, and the bench now declares it as printed).
+The table comes from ``make crossings`` on a clean clone of commit 0997b45.
+It has no phase_margin row, because the stability bench gave no phase margin
+at ss, 1.71 V, -40 C with res and cap low: in its settling transient the
+opamp outputs of both amplify configurations sit at VDDA, so the bench
+refuses the operating point. The other seven crossings give 67.1 to 73.4 deg
+(run logs of the stability bench), and the corners bench at the same crossing
+rebuilds its input to 0.26 LSB. This stands open in signoff/pending
+(crossing_phase_margin). Every other row holds at every crossing, and every
+device of the front end's own cells stays within the design rule of 1.98 V
+(1.969 V at worst, ff, 1.89 V, -40 C, corners bench). The first recorded conversion's output common mode is
+46.5 mV off VCM at ss, 1.71 V, -40 C with res and cap low (corners bench).
 
 8.2 Mismatch of the sampling paths
 ----------------------------------
@@ -456,13 +485,14 @@ gain error, from the measured Cs/Cf of both sides.
 
 .. include:: mismatch.rst
 
-8.3 Comparator thresholds in the real networks
-----------------------------------------------
+8.3 Comparator thresholds with the kit-cell phase generator
+-----------------------------------------------------------
 
-CI searches the thresholds in the stand-in networks of the threshold bench.
-``make threshold-network`` searches them in the real stage1, mdac and bias
-cells with the kit-cell phase generator and the opamp left out, at about 4 CPU
-minutes a sample.
+CI searches the thresholds in the front end's own cells with the phase
+generator's output cells driven at its edges of each corner
+(benches/phase_edges.csv, ``make phase-edges``). ``make threshold-network``
+searches them in the same cells with the kit-cell phase generator itself and
+the opamp left out, at about 4 CPU minutes a sample.
 
 .. include:: threshold_network.rst
 

@@ -243,9 +243,8 @@ covers it.
 4 Failing crossings
 ===================
 
-The crossings of the specification's ranges were run once outside CI
-(``make crossings``, datasheet section 8.1). The cases below failed a design
-rule there, with no specification row missed.
+The crossings of the specification's ranges run outside CI (``make
+crossings``, datasheet section 8.1). The cases below failed there.
 
 .. list-table::
    :header-rows: 1
@@ -257,12 +256,18 @@ rule there, with no specification row missed.
    * - ss, 1.71 V, -40 C, res and cap low; sf, 1.8 V, 27 C
      - 2.079 and 2.051 V across the gate and drain of the Cf output switch
        xmcfpn (corners bench)
-     - open (signoff/pending: crossing_device_voltage); the cause is not
-       found yet
+     - closed by the reset sequence that starts with Q1 (failure notes,
+       section 9.1): worst own device 1.796 and 1.884 V, ``make crossings``
+       on commit 0997b45
    * - ss, 1.89 V, -40 C
      - 1.981 V across a set-reset device of a sub-ADC1 comparator (corners
        bench)
-     - open (signoff/pending: crossing_device_voltage)
+     - closed: worst own device 1.966 V, ``make crossings`` on commit
+       0997b45
+   * - ss, 1.71 V, -40 C, res and cap low
+     - no phase margin: the stability bench's opamp outputs sit at VDDA in
+       both amplify configurations (commit 0997b45)
+     - open (signoff/pending: crossing_phase_margin); the cause is not found
 
 
 5 Review of the model, logic and flow
