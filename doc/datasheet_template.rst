@@ -145,6 +145,11 @@ run.
      - {{corners.cm_error_mv@ss_cold|.1f}}
      - {{corners.cm_error_mv@ff_hot|.1f}}
      - corners
+   * - output common mode at the operating point, no signal, settled in the Q2 and Q1 configurations, error (mV)
+     - {{stability.tran_cm_error_q2_mv@tt|.1f}}, {{stability.tran_cm_error_q1_mv@tt|.1f}}
+     - {{stability.tran_cm_error_q2_mv@ss_cold|.1f}}, {{stability.tran_cm_error_q1_mv@ss_cold|.1f}}
+     - {{stability.tran_cm_error_q2_mv@ff_hot|.1f}}, {{stability.tran_cm_error_q1_mv@ff_hot|.1f}}
+     - stability
    * - opamp DC gain (dB) and loaded GBW (MHz)
      - {{stability.dc_gain_db@tt|.1f}}, {{stability.gbw_loaded_mhz@tt|.0f}}
      - {{stability.dc_gain_db@ss_cold|.1f}}, {{stability.gbw_loaded_mhz@ss_cold|.0f}}
@@ -273,8 +278,8 @@ Rbp(C + Cisland). SM and SS are sized by their series capacitance (W = 20 and
 whole island (X1 W = 144 um, Y1 W = 24 um), which puts both time constants at
 18 ps at ss_cold. On the schematic the Y1 width sweep puts the null of the
 skew near W = 23 um (section 8); on the extracted sampler the sub-ADC1 paths
-sample 3.5 to 6.3 ps after MDAC1, and the path difference stays under 1.5 mV
-at every corner.
+sample 3.1 to 6.3 ps after MDAC1, and the path difference stays under 1.6 mV
+at every corner (section 3).
 
 5.2 Stages and opamp
 --------------------
@@ -285,8 +290,9 @@ folded cascode into class-A Miller output stages (0.6 pF, res_high_po nulling
 resistor), 91.5 dB of DC gain and 214 MHz loaded GBW at tt. Its
 switched-capacitor CMFB steers a fraction of the current (gm_cm 0.22 to 0.26
 gm1), and a 1/16 replica of one first-stage half sets the steering reference,
-so the output common mode at the operating point stays within 5 mV of VCM at
-every corner (stability bench). With a full-scale input it moves with the
+so that at the operating point, with no signal and settled in either amplify
+configuration, the output common mode stays within 5 mV of VCM at every
+corner (stability bench, section 3). With a full-scale input it moves with the
 signal from sample to sample and does not stay within 5 mV of VCM: section 3
 gives its error at the first recorded conversion, and no requirement bounds
 it. The opamp
@@ -472,8 +478,9 @@ refuses the operating point. The other seven crossings give 67.1 to 73.4 deg
 rebuilds its input to 0.26 LSB. This stands open in signoff/pending
 (crossing_phase_margin). Every other row holds at every crossing, and every
 device of the front end's own cells stays within the design rule of 1.98 V
-(1.969 V at worst, ff, 1.89 V, -40 C, corners bench). The first recorded conversion's output common mode is
-46.5 mV off VCM at ss, 1.71 V, -40 C with res and cap low (corners bench).
+(1.969 V at worst, ff, 1.89 V, -40 C, corners bench). The first recorded
+conversion's output common mode is 46.5 mV off VCM at ss, 1.71 V, -40 C with
+res and cap low (corners bench).
 
 8.2 Mismatch of the sampling paths
 ----------------------------------

@@ -27,76 +27,77 @@ phase from a 20 MHz clock.
 
 The table below gives every row of the specification with its worst figure
 over the corners tt, ss_cold and ff_hot, from one whole `signoff run` of
-signoff/frontend.toml and of signoff/sampler.toml on a clean clone of commit
-8e6b3af (both SIGNOFF PASS). The sampling network is drawn, and every transistor
-bench runs its extracted netlist with the other blocks' schematics, so
-"extracted" below means the extracted sampler in that circuit. The model rows
-come from the real-number model, fitted at each corner to the model bench's
-own runs of the extracted sampler, and are taken from runs of the model bench
-alone (`signoff sim ... model`) at each corner after its whole-circuit record
-was added, not yet from a whole signoff run. Limits are the specification's.
+signoff/frontend.toml and of signoff/sampler.toml in the CI run of commit
+01b51f5 on a clean clone (both SIGNOFF PASS). The sampling network is drawn,
+and every transistor bench runs its extracted netlist with the other blocks'
+schematics, so "extracted" below means the extracted sampler in that circuit.
+The model rows come from the real-number model, fitted at each corner to the
+model bench's own runs of the extracted sampler. Limits are the
+specification's.
 
 | row | limit | figure | corner | from | run |
 |---|---|---|---|---|---|
-| path_difference | at most 10 mV | 1.39 mV (tt 1.26, ss_cold 1.19) | ff_hot | extracted | sampling bench, both configurations |
-| residue_error | at most 2 mV | 0.26 mV (tt 0.11, ss_cold 0.13) | ff_hot | extracted | residue bench |
-| phase_margin | at least 60 deg | 68.2 deg (tt 68.4, ss_cold 71.1) | ff_hot | extracted | stability bench |
-| comparator_threshold | at most 80 mV | 56.5 mV (tt 29.5, ss_cold 31.5), 20 samples | ff_hot | extracted (own cells, generator's output cells on its edges) | threshold bench, `signoff sim` of this row alone on commit 80092b2 |
+| path_difference | at most 10 mV | 1.51 mV (tt 1.25, ss_cold 1.20) | ff_hot | extracted | sampling bench, signoff/sampler.toml (1.49 mV in signoff/frontend.toml) |
+| residue_error | at most 2 mV | 0.31 mV (tt 0.18, ss_cold 0.07) | ff_hot | extracted | residue bench |
+| phase_margin | at least 60 deg | 68.2 deg (tt 68.4, ss_cold 71.0) | ff_hot | extracted | stability bench |
+| comparator_threshold | at most 80 mV | 70.5 mV (tt 29.5, ss_cold 33.5), 20 samples | ff_hot | extracted (own cells, generator's output cells on its edges) | threshold bench |
 | supply_current | at most 2.8 mA | 1.73 mA | tt | extracted | typ bench |
-| sndr | at least 55 dB | 58.42 dB (tt 59.38, ss_cold 59.93) | ff_hot | model | model bench |
-| model_agreement | at most 1 mV | 1.035 mV, missed (tt 0.696, ff_hot 0.420) | ss_cold | model against extracted, DC levels and 43.75 MHz record | model bench |
-| function_typical | at most 1 LSB | 0.31 LSB | tt | extracted | typ bench |
-| function_corners | at most 1 LSB | 0.40 LSB (tt 0.28, ff_hot 0.40) | ss_cold | extracted | corners bench |
+| sndr | at least 55 dB | 58.44 dB (tt 59.48, ss_cold 60.36) | ff_hot | model | model bench |
+| model_agreement | at most 1 mV | 0.636 mV (tt 0.422, ff_hot 0.368), from the 43.75 MHz record; the DC levels give 0.063 to 0.178 mV | ss_cold | model against extracted | model bench |
+| function_typical | at most 1 LSB | 0.53 LSB | tt | extracted | typ bench |
+| function_corners | at most 1 LSB | 0.29 LSB (tt 0.25, ff_hot 0.12) | ss_cold | extracted | corners bench |
 | startup | at most 2 us | 0.55 us (tt 0.38, ff_hot 0.30) | ss_cold | schematic | startup bench |
 | logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown outputs | | logic (kit Verilog models, typical SDF) | logic bench |
-| flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0 ns, at least 0 ns | 0, 0.88 ns, 0.26 ns | | logic (routed) | flow bench |
-| path_difference_stretch (stretch) | at most 4 mV | 1.39 mV | ff_hot | extracted | sampling bench |
-| sfdr (stretch) | at least 70 dB | 74.39 dB (tt 77.91, ff_hot 77.31) | ss_cold | model | model bench |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0 ns, at least 0 ns | 0, 0.655 ns, 0.198 ns | | logic (routed) | flow bench |
+| path_difference_stretch (stretch) | at most 4 mV | 1.49 mV | ff_hot | extracted | sampling bench |
+| sfdr (stretch) | at least 70 dB | 77.81 dB (tt 78.52, ss_cold 78.64) | ff_hot | model | model bench |
 
 The drawn sampler (signoff/sampler.toml) has zero DRC errors in Magic and
-KLayout and matches its schematic in LVS, and both of its planted faults (an
-SS switch sized for C1b in both views, and an input strap drawn over a
-comparator column) fail its path_difference row. In signoff/frontend.toml a
-fifth Cf unit on each side of MDAC1 (both views) takes the model's SNDR to
-28 dB, and a Q3P gate on the late CK tap fails 263 checks of the logic bench.
-The project's own rows hold at every corner: the worst device voltage is
-1.97 V at ff_hot against the design rule of 1.98 V (corners bench), the
-smallest gap between phase edges is 0.26 ns (0.22 ns over the crossings), and
-the front end comes up right with RESETB tied high and after a reset pulse
-(power-up bench, ss_cold). Through a 100 us supply ramp with RESETB tied high
-(`make powerup-slow-ramp`, ss_cold, extracted sampler, outside CI) the bias
-core starts at 71.4 us, the codes are right from 85.3 us (1.46 V), and none of
-the 12 conversions checked at full supply is wrong. The model is now compared
-with a 43.75 MHz record of the whole front end as well as at DC levels. Every part not built or not met stands in
-[signoff/pending](signoff/pending) with its reason, among them the threshold
-search in the real networks, which runs outside CI (38.5, 35.5 and 31.5 mV at
-tt, ss_cold and ff_hot).
+KLayout and matches its schematic in LVS, and its three planted faults (an SS
+switch sized for C1b and a boost capacitor with its bottom plate left
+unconnected, each in both views, and an input strap drawn over a comparator
+column) fail its path_difference row. In signoff/frontend.toml a fifth Cf
+unit on each side of MDAC1 (both views) takes the model's SNDR to 28 dB, and
+a Q3P gate on the late CK tap fails 288 checks of the logic bench. The
+project's own rows hold at every corner: the model's third harmonic against
+the transistors is 0.086 mV at worst (ss_cold, at most 0.25), the worst device
+voltage is 1.97 V at ff_hot against the design rule of 1.98 V (corners
+bench), the smallest gap between phase edges is 0.25 ns (0.24 ns over the
+crossings), and the front end comes up right with RESETB tied high and after
+a reset pulse (power-up bench, ss_cold). Through a 100 us supply ramp with
+RESETB tied high (`make powerup-slow-ramp`, ss_cold, extracted sampler,
+outside CI) the bias core starts at 71.4 us, the codes are right from 85.3 us
+(1.46 V), and none of the 12 conversions checked at full supply is wrong. The
+model is compared with the transistors at four DC levels and over a 43.75 MHz
+record of the whole front end. Every part not built or not met stands in
+[signoff/pending](signoff/pending) with its reason: the kit cells' device
+voltages, which signoff reads from netlists without junction areas (a 'tool:'
+row), and the phase margin at ss, 1.71 V, -40 C with res and cap low, where
+the stability bench's opamp outputs sit at VDDA (`make crossings`).
 
 The CI run above (`.ci/run` on a clean clone with an empty HOME, held to two
-cores with `taskset -c 0,1` as on the smallest CI machine) took 76.8 minutes
-and 137.1 minutes of user CPU time, under the 120 minutes and 180 CPU minutes
-that CI allows. The same run on eight cores took 37.8 minutes but 226.7 CPU
-minutes, because eight ngspice runs at once slow each other down by about
-half, so the two-core figure is the one held to the budget. The table below
-gives each bench's share of the two-core run, summed over its runs as wall
-time per single-threaded run. Fault runs went three at a time on the two
-cores, so their wall time is scaled by 2/3.
+cores with `taskset -c 0,1` as on the smallest CI machine) took 110.3 minutes
+and 179.4 minutes of user CPU time, under the 120 minutes and 180 CPU minutes
+that CI allows by 9.7 and 0.6 minutes: a bench added to CI must first be paid
+for by counting conversions, levels or steps elsewhere. The table below gives
+each bench's share of that run, summed over its runs as the time from the
+first to the last file that each run wrote. A planted fault's share is the
+wall time of its fault run. These spans take in the time that a run waited
+for a core, so they add up to about 181 minutes, a little over the user time.
 
 | bench | what it measures | runs | minutes |
 |---|---|---|---|
-| threshold | comparator thresholds, stand-in networks, 7-step bisection | 60 | 39.8 |
-| model | model fit at each corner (residue levels, sampling, .noise), Verilator record; and its planted fault (figures from before the whole-circuit record; a run now costs 10.8 to 12.4 CPU minutes, measured with three benches running at once) | 3 + 3 | 13.6 + 13.0 |
-| threshold | comparator thresholds in the front end's own cells, 8-step search; not yet in a whole CI run (its own run, one sample at a time on 8 cores shared with other runs) | 60 | 80.0 |
-| model | model fit at each corner (residue levels, sampling, .noise), Verilator record; and its planted fault | 3 + 3 | 13.6 + 13.0 |
-| residue | stage-1 residue at 13 levels, whole front end | 3 | 18.9 |
-| sampling (sampler.toml) | path difference on the drawn cell, and its 2 planted faults | 3 + 6 | 4.9 + 15.2 |
-| corners | whole front end, 8 conversions at 43.75 MHz | 3 | 8.2 |
-| stability | loop gain of both amplify configurations with real loads | 3 | 7.8 |
-| typ | whole front end, 24 conversions at 42.917 MHz | 1 | 6.3 |
-| sampling | path difference and device voltages, extracted sampler | 3 | 5.3 |
-| powerup | 100 ns supply ramp with RESETB high, reset pulse | 1 | 3.5 |
-| phases, startup | edges of the phase generator, bias start-up | 3 + 3 | 1.8 |
-| flow, logic | stock OpenROAD flow; logic testbench and reset test, and its planted fault | 1, 1 + 1 | 1.3, 0.1 |
+| threshold | comparator thresholds in the front end's own cells, 8-step search | 60 | 62.7 |
+| model | model fit at each corner (residue levels, sampling, .noise), 43.75 MHz whole-circuit record, Verilator record; and its planted fault | 3 + 3 | 26.8 + 30.2 |
+| residue | stage-1 residue at 13 levels, whole front end | 3 | 15.3 |
+| sampling (sampler.toml) | path difference on the drawn cell, and its 3 planted faults | 3 + 9 | 3.7 + 12.8 |
+| corners | whole front end, 8 conversions at 43.75 MHz | 3 | 7.2 |
+| typ | whole front end, 24 conversions at 42.917 MHz | 1 | 5.5 |
+| stability | loop gain of both amplify configurations with real loads | 3 | 4.8 |
+| powerup | 100 ns supply ramp with RESETB high, reset pulse | 1 | 4.8 |
+| sampling | path difference and device voltages, extracted sampler | 3 | 3.7 |
+| phases, startup | edges of the phase generator, bias start-up | 3 + 3 | 2.1 |
+| flow, logic | stock OpenROAD flow; logic testbench and reset test, and its planted fault | 1, 1 + 1 | 1.4, 0.1 |
 
 Unit tests (with one Verilator build of the model), the logic netlist check,
 the sampler's layout, DRC, LVS and extraction take the rest.
