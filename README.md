@@ -77,9 +77,11 @@ the stability bench's opamp outputs sit at VDDA (`make crossings`).
 
 The CI run above (`.ci/run` on a clean clone with an empty HOME, held to two
 cores with `taskset -c 0,1` as on the smallest CI machine) took 110.3 minutes
-and 179.4 minutes of user CPU time, under the 120 minutes and 180 CPU minutes
-that CI allows by 9.7 and 0.6 minutes: a bench added to CI must first be paid
-for by counting conversions, levels or steps elsewhere. The table below gives
+and 179.4 minutes of user CPU time, against the 120 minutes and 180 CPU
+minutes that CI allows. The same run on a clean clone of commit bd8e2d3, whose
+changes are documents only, took 109.0 minutes and 183.1 CPU minutes, over
+the CPU budget: the budget is missed by the run-to-run spread and stands open
+in signoff/pending (ci_cpu_time). The table below gives
 each bench's share of that run, summed over its runs as the time from the
 first to the last file that each run wrote. A planted fault's share is the
 wall time of its fault run. These spans take in the time that a run waited
