@@ -81,9 +81,9 @@ and 179.4 minutes of user CPU time, against the 120 minutes and 180 CPU
 minutes that CI allows. The same run on a clean clone of commit bd8e2d3, whose
 changes are documents only, took 109.0 minutes and 183.1 CPU minutes, over
 the CPU budget: the budget is missed by the run-to-run spread and stands open
-in signoff/pending (ci_cpu_time). The table below gives
-each bench's share of that run, summed over its runs as the time from the
-first to the last file that each run wrote. A planted fault's share is the
+in signoff/pending (ci_cpu_time). The table below gives each bench's share of
+the run of 01b51f5, summed over its runs as the time from the first to the
+last file that each run wrote. A planted fault's share is the
 wall time of its fault run. These spans take in the time that a run waited
 for a core, so they add up to about 181 minutes, a little over the user time.
 
